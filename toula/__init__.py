@@ -1,0 +1,1 @@
+"""Measurements of the TOULA regulator's benches."""
