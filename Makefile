@@ -2,17 +2,49 @@ PYTHON ?= python3
 CELLS := toula_bias toula_ota toula_pass toula_miller toula_divider toula_cout
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all netlists tables sizing test clean
+.PHONY: all typical build netlists tables sizing test pytest signoff clean
 
-all: netlists
+all: typical
+
+# whole regulator at the typical corner
+typical: netlists
+	@for bench in $(TYPICAL_BENCHES); do \
+	  signoff sim signoff/toula.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+build: netlists tables
 
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+tables: build/gmid/.done
+
+build/gmid/.done: tools/gmid_tables.py tools/kit.py
+	$(PYTHON) tools/gmid_tables.py --out build/gmid
+	@touch $@
+
+sizing: tables netlists
+	$(PYTHON) tools/sizing.py
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Operating point of every MOSFET of the design, looked up in the gm/ID tables.
+
+Each device's L and W come from the netlisted schematics, its drain current from the design's
+current plan below; the tables give gm/ID, gm and r_o at that current density.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# planned drain current of each device at 10 uA of load, typical corner (A)
+PLAN = {}
+
+NUMBER = r"([0-9.eE+-]+)"
+
+
+def devices(netlist):
+    """(instance, model, L, W) of every kit MOSFET in a netlist."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found = []
+    for line in text.splitlines():
+        match = re.match(r"^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet_01v8(?:_lvt)?)\s", line)
+        if not match:
+            continue
+        length = float(re.search(rf"\bL={NUMBER}", line)[1])
+        width = float(re.search(rf"\bW={NUMBER}", line)[1])
+        found.append((match[1], match[2], length, width))
+    return found
+
+
+def table(folder, model, corner):
+    path = Path(folder) / f"{model}_{corner}.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run make tables")
+    return np.genfromtxt(path, delimiter=",", names=True)
+
+
+def lookup(data, length, density):
+    """gm/ID, gm*r_o and VGS at a current density (A/um) for the nearest tabulated L."""
+    lengths = np.unique(data["l_um"])
+    nearest = lengths[np.argmin(np.abs(np.log(lengths / length)))]
+    rows = data[data["l_um"] == nearest]
+    order = np.argsort(rows["id_per_w_a_um"])
+    densities = rows["id_per_w_a_um"][order]
+    if not densities[0] <= density <= densities[-1]:
+        raise SystemExit(f"current density {density:.3g} A/um lies outside the table for L = {nearest}")
+    log_density = np.log(densities)
+    pick = lambda column: float(np.interp(np.log(density), log_density, rows[column][order]))
+    return nearest, pick("gm_id"), pick("gm_ro"), pick("vgs_v")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--netlists", default="build/xschem")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    print(f"{'cell':14} {'device':6} {'model':14} {'L um':>6} {'W um':>7} {'I uA':>7} {'gm/ID':>6} {'gm uS':>8} {'r_o Mohm':>9} {'gm*r_o':>7} {'VGS V':>6}")
+    missing = []
+    for netlist in sorted(Path(args.netlists).glob("toula_*.spice")):
+        cell = netlist.stem
+        for instance, model, length, width in devices(netlist):
+            current = PLAN.get((cell, instance))
+            if current is None:
+                missing.append(f"{cell}/{instance}")
+                continue
+            tabulated, gm_id, gm_ro, vgs = lookup(table(args.tables, model, args.corner), length, current / width)
+            gm = gm_id * current
+            print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.1f} {current * 1e6:7.3f} {gm_id:6.1f} "
+                  f"{gm * 1e6:8.2f} {gm_ro / gm / 1e6:9.1f} {gm_ro:7.0f} {vgs:6.3f}")
+    if missing:
+        print(f"no planned current for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
