@@ -12,8 +12,35 @@ from pathlib import Path
 
 import numpy as np
 
-# planned drain current of each device at 10 uA of load, typical corner (A)
-PLAN = {}
+# planned drain current of each device at 10 uA of load, typical corner (A); 0 for a device that is off
+PLAN = {
+    # bias: 250 nA core branches, K = 4 pair in four units, VBN diode in five
+    ("toula_bias", "XM1"): 250e-9,
+    **{("toula_bias", f"XM2{unit}"): 62.5e-9 for unit in "ABCD"},
+    ("toula_bias", "XM3"): 250e-9,
+    ("toula_bias", "XM4"): 250e-9,
+    ("toula_bias", "XM5"): 250e-9,
+    **{("toula_bias", f"XM6{unit}"): 50e-9 for unit in "ABCDE"},
+    ("toula_bias", "XM7"): 0.0,
+    ("toula_bias", "XM8"): 0.0,
+    ("toula_bias", "XM9"): 0.0,
+    # OTA: tail of 0.1 uA fixed plus about 1.4 uA copied from the replica
+    ("toula_ota", "XM1"): 0.75e-6,
+    ("toula_ota", "XM2"): 0.75e-6,
+    ("toula_ota", "XM3"): 0.75e-6,
+    ("toula_ota", "XM4"): 0.75e-6,
+    ("toula_ota", "XM5"): 0.1e-6,
+    ("toula_ota", "XM6"): 1.4e-6,
+    ("toula_ota", "XM7"): 1.57e-6,
+    ("toula_ota", "XM8"): 1.57e-6,
+    ("toula_ota", "XM9"): 0.12e-6,
+    ("toula_ota", "XM10"): 0.12e-6,
+    ("toula_ota", "XM11"): 0.12e-6,
+    ("toula_ota", "XM12"): 0.12e-6,
+    ("toula_ota", "XM13"): 0.12e-6,
+    # pass: 11 uA (load and divider) over seven units, replica an eighth unit
+    **{("toula_pass", f"XM{unit}"): 11e-6 / 7 for unit in range(1, 9)},
+}
 
 NUMBER = r"([0-9.eE+-]+)"
 
@@ -69,9 +96,12 @@ def main():
             if current is None:
                 missing.append(f"{cell}/{instance}")
                 continue
+            if current == 0:
+                print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.2f} {'off':>7}")
+                continue
             tabulated, gm_id, gm_ro, vgs = lookup(table(args.tables, model, args.corner), length, current / width)
             gm = gm_id * current
-            print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.1f} {current * 1e6:7.3f} {gm_id:6.1f} "
+            print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.2f} {current * 1e6:7.3f} {gm_id:6.1f} "
                   f"{gm * 1e6:8.2f} {gm_ro / gm / 1e6:9.1f} {gm_ro:7.0f} {vgs:6.3f}")
     if missing:
         print(f"no planned current for {', '.join(missing)}", file=sys.stderr)

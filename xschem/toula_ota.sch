@@ -92,7 +92,7 @@ T {matches M1, lvt for 0.15 V tail headroom} 360 60 0 0 0.2 0.2 {}
 T {tail} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
 L=2
-W=28
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l5g lab=VBN}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l5d lab=tail}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l5b lab=VSS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l5s lab=VSS}
-T {fixed 0.35 uA, 1.4 x the VBN diode} -40 360 0 0 0.2 0.2 {}
+T {fixed 0.1 uA, 0.4 x the VBN diode, sets the no-load crossover} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6
 L=2
 W=64

@@ -1,0 +1,12 @@
+OTA gain below its aim
+======================
+
+The OTA gives 42.2 to 43.9 dB over the corners and both ends of its swing, against an aim of 46 dB
+(``ota_gain``). The gain of 100 (40 dB) that load regulation needs is met, and load regulation is
+4.5 mV at tt.
+
+Cause: the gm*r_o of nfet_01v8_lvt levels off at 180 to 205 for L of 4 um and more (an Early voltage
+of 8 to 9 V), so even an ideal load would give about 46 dB. Longer mirror devices added under 1 dB
+and pulled the mirror pole under 5 MHz.
+
+No fix in the plain five-transistor OTA. A cascode would change the architecture.
