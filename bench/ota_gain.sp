@@ -68,7 +68,7 @@ XM2 GATE INN tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=28 nf=1
+XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1

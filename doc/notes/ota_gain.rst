@@ -1,7 +1,7 @@
 OTA gain below its aim
 ======================
 
-The OTA gives 42.2 to 43.9 dB over the corners and both ends of its swing, against an aim of 46 dB
+The OTA gives 42.1 to 43.7 dB over the corners and both ends of its swing, against an aim of 46 dB
 (``ota_gain``). The gain of 100 (40 dB) that load regulation needs is met, and load regulation is
 4.5 mV at tt.
 
