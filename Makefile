@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists tables sizing test pytest signoff clean
+.PHONY: all typical build netlists tables sizing test pytest signoff crossings clean
 
 all: typical
 
@@ -48,3 +48,13 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# block benches and short regulator benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_rc ff_cold_high_rc
+CROSSING_BENCHES := bias_startup ota_clamp pass_dc function stability load_step long_settle
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim runs/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
+	done; done | tee build/crossings/log.txt

@@ -26,13 +26,13 @@ print vbn_v vout_v
 * a dead bias or a latched loop gives no data, and so no figure
 if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
   alter @vprobe[acmag] = 1
-  ac dec 50 10 1g
+  ac dec 40 0.01 1g
   let v_forward = v(inp)
   let v_return = v(fb)
 
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 50 10 1g
+  ac dec 40 0.01 1g
   * injected into FB; the share that goes through the probe enters INP
   let i_forward = -i(vprobe)
   let i_return = 1 - i_forward

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and
 the plan. Each finding below names the failing case, how bad it is, what was done about it and which
 bench or run shows it covered. R1 to R11 come from the first review of the plan; C1 comes from a
-second reading of the plan and the requirements, in which nothing was simulated. Findings are
+second reading of the plan and the requirements, in which nothing was simulated; C2 was found by
+the run at the crossings of the ranges (``make crossings``). Findings are
 worked through again when the architecture changes.
 
 .. list-table::
@@ -93,3 +94,14 @@ worked through again when the architecture changes.
        is limited. The branch is in the current budget, and ground current is held to 6 uA at 10 uA
        and 2 mA of load.
      - row ``ground_current`` (``quiescent`` at iload = 10 uA and 2 mA); ``ota_clamp``
+   * - C2
+     - ss transistors with low R and C at 85 C and 1.62 V, 5 uA or 10 uA of load. The replica current
+       that feeds the tail moves the tail node, which modulates the output-side input device through
+       its r_o, and that local loop through GATE and the replica exceeds unity below the clamp's
+       knee. The loop gain measured at FB is then about 80 dB with a phase of 180 degrees at DC.
+     - medium
+     - None yet. The regulator held 1.2021 V through the 30 ms ``long_settle`` transient there. Halving the tail
+       copy removed the sign flip but cost 19 mV of undershoot and a third of the crossover at 2 mA,
+       so it was not kept. A smaller local loop gain (clamp knee, copy ratio or a cascode on the
+       output side) is for the next round.
+     - ``make crossings`` (``stability`` at ss_hot_low_rc); pending row ``crossing_ss_hot_low_rc``
