@@ -15,7 +15,7 @@ typical: netlists
 	  signoff sim signoff/toula.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-build: netlists tables
+build: netlists tables sizing
 
 netlists: $(NETLISTS)
 

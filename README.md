@@ -73,6 +73,15 @@ still in weak inversion. Changing Cc from 3 pF to 11 pF moved it by 6 mV, and do
 saved only 15 mV at the cost of the phase margin. The pull-down changes the architecture, so it is
 reviewed before it is built; `doc/notes/undershoot.rst` keeps the attempts.
 
+### Crossings of the ranges
+
+`make crossings` runs the block benches and the short regulator benches once, outside CI, at four
+corners that cross the locked ones (`runs/crossings.md`). Every block works there and the output
+holds, but at ss transistors with low R and C, 85 °C and 1.62 V, the loop gain at 5 µA and 10 µA has a
+phase of 180 degrees at DC: the OTA's replica-fed tail forms a local loop above unity there, so the
+stability bench gives no figure. The case is C2 in `doc/design_review.rst` and stands in the
+pending list.
+
 ### Stability at tt
 
 `signoff sim signoff/toula.toml stability --corner tt`, loop broken between FB and INP by
@@ -109,7 +118,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make tables` writes the gm/ID, ID/W, gm·r_o, r_o·ID, fT and VGS tables under `build/gmid/`, and
-`make sizing` prints each device's L, W, planned current, gm/ID, gm and r_o from them. A single
+`make sizing` prints each device's L, W, planned current, gm/ID, gm and r_o from them, and
+`make crossings` runs the crossing corners. A single
 bench at a single corner runs with `signoff sim signoff/toula.toml BENCH --corner tt`.
 
 The project needs ngspice (45), xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with the
@@ -128,4 +138,5 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `tools/` | device tables and the sizing report |
 | `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `runs/` | the crossing corners' configuration and their recorded results |
 | `doc/` | design review and notes on each design failure |
