@@ -1,29 +1,29 @@
 TOULA quiescent and ground current after power-up
 .include ../spice/toula.spice
 
-xdut vin vref vout vss toula
-
-* ground pin ammeter: all of the regulator's own current returns here, the load's does not
-vground vss 0 0
+xdut vin vref vout 0 toula
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1
 vrefsrc refsrc 0 pwl(0 0 10u 0.6)
 rref refsrc vref 20k
 
-* load current source turned on after the supply is up (none at the default)
-iload vout 0 pwl(0 0 15u 0 20u {iload})
+* load current source turned on after the supply is up (none at the default), with an ammeter
+vloadsense vout loadside 0
+iload loadside 0 pwl(0 0 15u 0 20u {iload})
 
 .control
-save v(vout) v(xdut.xcore.vbn) i(vground)
+save v(vout) v(xdut.xcore.vbn) i(vsupply) i(vloadsense)
 tran 20n 120u
 * window from 50 us after the ramp
-meas tran ground_a avg i(vground) from=60u to=120u
+meas tran supply_a avg i(vsupply) from=60u to=120u
+meas tran load_a avg i(vloadsense) from=60u to=120u
 meas tran vout_avg avg v(vout) from=60u to=120u
 meas tran vout_low min v(vout) from=60u to=120u
 meas tran vout_high max v(vout) from=60u to=120u
 meas tran vbn_v avg v(xdut.xcore.vbn) from=60u to=120u
-let iq_ua = ground_a * 1e6
+* supply current less what the load draws: the regulator's own current
+let iq_ua = (-supply_a - load_a) * 1e6
 let ripple_mv = (vout_high - vout_low) * 1000
 
 * a dead bias, a lost output or a ringing window gives no figure
