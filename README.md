@@ -60,6 +60,26 @@ fixed-seed samples at each corner.
 | ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.26 µA, 6.43 µA | 8.69 µA, ff_hot, 2 mA | quiescent | met |
 | startup_leg (own) | ≤ 5 nA | 0.002 nA | 0.006 nA, ff_hot | bias_startup | met |
 
+### Current budget
+
+The branches below come from the block benches at tt (`bias_startup`, `ota_clamp`, `pass_dc`); the
+totals are the `quiescent` bench's, which measures the supply current less the load's.
+
+| Branch | No load | 10 µA and up |
+|---|---|---|
+| Bias core, two branches | 0.50 µA | 0.50 µA |
+| VBN branch | 0.25 µA | 0.25 µA |
+| Start-up leg after start | 0.002 nA | 0.002 nA |
+| OTA tail, fixed part | 0.10 µA | 0.10 µA |
+| Replica current into ISENSE | about 0.14 µA | 1.4 µA, clamped at 1.9 µA |
+| OTA tail, copy of ISENSE | about 0.13 µA | 1.3 µA, up to 1.85 µA |
+| Clamp reference | 0.25 µA | 0.25 µA |
+| Divider | 1.00 µA | 1.00 µA |
+| Total, `quiescent` | 2.71 µA | 6.26 µA at 10 µA, 6.43 µA at 2 mA |
+
+The replica branch is limited by the clamp in series with its drain, so it cannot grow with the load
+(at a seventh of the pass device it would otherwise carry about 286 µA at 2 mA).
+
 The run ends SIGNOFF OPEN: undershoot and the model row are the two items it fails, and both stand
 in `signoff/pending` with the parts that are not built yet. The whole run takes about 90 s on 8
 cores.
