@@ -62,23 +62,25 @@ fixed-seed samples at each corner.
 
 ### Current budget
 
-The branches below come from the block benches at tt (`bias_startup`, `ota_clamp`, `pass_dc`); the
-totals are the `quiescent` bench's, which measures the supply current less the load's.
+`signoff sim signoff/toula.toml budget --corner tt --at iload=...` reads each branch of the whole
+regulator after power-up. Its total is the supply current less the load's, as in `quiescent`.
 
-| Branch | No load | 10 µA and up |
-|---|---|---|
-| Bias core, two branches | 0.50 µA | 0.50 µA |
-| VBN branch | 0.25 µA | 0.25 µA |
-| Start-up leg after start | 0.002 nA | 0.002 nA |
-| OTA tail, fixed part | 0.10 µA | 0.10 µA |
-| Replica current into ISENSE | about 0.14 µA | 1.4 µA, clamped at 1.9 µA |
-| OTA tail, copy of ISENSE | about 0.13 µA | 1.3 µA, up to 1.85 µA |
-| Clamp reference | 0.25 µA | 0.25 µA |
-| Divider | 1.00 µA | 1.00 µA |
-| Total, `quiescent` | 2.71 µA | 6.26 µA at 10 µA, 6.43 µA at 2 mA |
+| Branch | No load | 10 µA | 2 mA |
+|---|---|---|---|
+| Bias core, two branches | 0.50 µA | 0.50 µA | 0.50 µA |
+| VBN branch | 0.26 µA | 0.26 µA | 0.26 µA |
+| OTA tail, fixed part | 0.11 µA | 0.11 µA | 0.11 µA |
+| OTA tail, copy of ISENSE | 0.28 µA | 1.98 µA | 2.07 µA |
+| Replica current into ISENSE | 0.29 µA | 2.13 µA | 2.23 µA (clamped) |
+| Clamp reference | 0.27 µA | 0.27 µA | 0.27 µA |
+| Divider and the rest | 1.00 µA | 1.00 µA | 1.00 µA |
+| Total | 2.71 µA | 6.26 µA | 6.43 µA |
 
-The replica branch is limited by the clamp in series with its drain, so it cannot grow with the load
-(at a seventh of the pass device it would otherwise carry about 286 µA at 2 mA).
+The replica carries more than a seventh of the pass current because its drain sits near 0.5 V
+while the pass device's sits at 1.2 V, and the short channel gives it a higher current at the higher
+VSD. Its branch is limited by the clamp in series with its drain, so it stops growing at about
+2.2 µA (at a seventh of the pass device it would otherwise reach about 286 µA at 2 mA). The start-up
+leg adds 0.002 nA (`bias_startup`).
 
 The run ends SIGNOFF OPEN: undershoot and the model row are the two items it fails, and both stand
 in `signoff/pending` with the parts that are not built yet. The whole run takes about 90 s on 8
