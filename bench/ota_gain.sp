@@ -36,14 +36,14 @@ rinp_short drive_short inp_short 10k
 xota vin 0 vbn isense inp inn gate toula_ota
 xota_short vin 0 vbn isense_short inp_short inn gate_short ota_short
 
-* GATE loads: Cc to ground and the pass device's gate
-xcc gate 0 sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
-xpass vin gate vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=10
+* GATE loads: the Miller cell to ground and the pass device's gate (7 x 128/0.18 um)
+xcc gate 0 toula_miller
+xpass vin gate vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=896 nf=112
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-xcc_short gate_short 0 sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
-xpass_short vin gate_short vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=10
+xcc_short gate_short 0 toula_miller
+xpass_short vin gate_short vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=896 nf=112
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1

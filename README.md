@@ -118,13 +118,13 @@ Middlebrook's double injection:
 ### Gain from r_o
 
 `signoff sim signoff/toula.toml ota_gain --corner tt` biases the OTA by a DC sweep to GATE at
-VIN - 0.7 V with 1.5 µA in the replica and reads its open-loop gain into 8 pF. The same deck holds a
+VIN - 0.7 V with 1.5 µA in the replica and reads its open-loop gain into the Miller cell and the pass device's gate. The same deck holds a
 copy with minimum-length devices at the same gm/ID and current.
 
 | OTA | Input pair | Mirror | Gain | GBW |
 |---|---|---|---|---|
-| toula_ota | 20/4 µm lvt | 6/4 µm lvt | 43.3 dB | 329 kHz |
-| minimum-length copy | 0.75/0.15 µm lvt | 0.525/0.35 µm lvt | 19.8 dB | 231 kHz |
+| toula_ota | 20/4 µm lvt | 6/4 µm lvt | 43.3 dB | 312 kHz |
+| minimum-length copy | 0.75/0.15 µm lvt | 0.525/0.35 µm lvt | 19.8 dB | 219 kHz |
 
 Over the corners and both ends of the output swing the long OTA gives 42.1 to 43.7 dB, short of its
 46 dB aim (`doc/notes/ota_gain.rst`) but above the 40 dB that load regulation needs. The short copy's
