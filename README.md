@@ -118,8 +118,8 @@ Middlebrook's double injection:
 ### Gain from r_o
 
 `signoff sim signoff/toula.toml ota_gain --corner tt` biases the OTA by a DC sweep to GATE at
-VIN - 0.7 V with 1.5 µA in the replica and reads its open-loop gain into the Miller cell and the pass device's gate. The same deck holds a
-copy with minimum-length devices at the same gm/ID and current.
+VIN - 0.7 V with 1.5 µA in the replica, and reads its open-loop gain into the Miller cell and the
+pass device's gate. The same deck holds a copy with minimum-length devices at the same gm/ID and current.
 
 | OTA | Input pair | Mirror | Gain | GBW |
 |---|---|---|---|---|
