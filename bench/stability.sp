@@ -13,7 +13,8 @@ iload vout 0 {iload}
 vprobe inp fb dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
-* start the operating point search near the regulated state, which keeps res_xhigh_po off its false point
+* start the operating point search near the regulated state
+* The sign-off options set gminsteps=0 as well, since gmin stepping can stop on a false point of the divider.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(inp)=0.6
 
 .control

@@ -9,7 +9,8 @@ vrefsrc refsrc 0 0.6
 rref refsrc vref 20k
 iload vout 0 2m
 
-* start the operating point search near the regulated state, which keeps res_xhigh_po off its false point
+* start the operating point search near the regulated state
+* The sign-off options set gminsteps=0 as well, since gmin stepping can stop on a false point of the divider.
 .nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
 
 .control

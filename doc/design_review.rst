@@ -101,7 +101,7 @@ worked through again when the architecture changes.
        knee. The loop gain measured at FB is then about 80 dB with a phase of 180 degrees at DC.
      - medium
      - None yet. The regulator held 1.2021 V through the 30 ms ``long_settle`` transient there. Halving the tail
-       copy removed the sign flip but cost 19 mV of undershoot and a third of the crossover at 2 mA,
+       copy removed the sign flip but cost 19 mV of undershoot and over 40% of the crossover at 2 mA,
        so it was not kept. A smaller local loop gain (clamp knee, copy ratio or a cascode on the
        output side) is for the next round.
      - ``make crossings`` (``stability`` at ss_hot_low_rc); pending row ``crossing_ss_hot_low_rc``

@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l8g lab=clamp}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l8d lab=ISENSE}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8b lab=VSS}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l8s lab=sense}
-T {16 x M9, holds ISENSE to 1.65-2.1 uA} 760 60 0 0 0.2 0.2 {}
+T {16 x M9, limits ISENSE to 1.65-2.1 uA on its bench, 2.2 uA in circuit} 760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7
 L=2
 W=64
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l11g lab=VBN}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l11d lab=pbias}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l11b lab=VSS}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l11s lab=VSS}
-T {0.12 uA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
+T {0.13 uA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M9
 L=4
 W=4

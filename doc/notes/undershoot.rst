@@ -20,12 +20,12 @@ Three attempts inside the plain loop, each a load step at tt with the rest uncha
    * - Cc 11.2 pF
      - 160 mV
      - 65 and 57 degrees
-   * - Cc about 3 pF
+   * - Cc 1.6 pF (one Miller unit)
      - 154 mV
      - 11 and 19 degrees
    * - tail copy doubled (4 uA at 10 uA)
      - 139 mV
-     - 43 and 37 degrees, and 1.5 uA more ground current
+     - 43 and 37 degrees, and about 2 uA more ground current from the doubled copy (not run)
 
 Cc barely moves the dip, and more tail current buys 15 mV for a lost margin and a broken ground
 current row. The dip is set by the weak-inversion gate swing of the pass device against 50 pF.

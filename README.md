@@ -31,7 +31,8 @@ pole is low, and the quiescent current stays small.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/toula.toml` on the schematic
+Every figure below comes from one run of `signoff run signoff/toula.toml`, as `make test` runs it in
+CI, on the schematic
 netlists (transistor level, with junction areas and estimated wire loads, no layout yet), at the
 four locked corners: tt (27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot
 (85 °C, 1.98 V), the slow corners with high R and C and ff_hot with low. The mismatch rows use 30
@@ -91,7 +92,7 @@ cores.
 The 10 µA to 2 mA step with a 5 µs edge dips VOUT by 155 mV at tt and 182 mV at ss_hot (the other
 corners lie between, 144 mV at ss_cold and 161 mV at ff_hot), well over the 80 mV at which the plan
 calls for a gate pull-down. The dip forms in the first 0.4 µs of the edge, while the pass device is
-still in weak inversion. Changing Cc from 3 pF to 11 pF moved it by 6 mV, and doubling the OTA tail
+still in weak inversion. Changing Cc from 1.6 pF to 11 pF moved it by 6 mV, and doubling the OTA tail
 saved only 15 mV at the cost of the phase margin. The pull-down changes the architecture, so it is
 reviewed before it is built; `doc/notes/undershoot.rst` keeps the attempts.
 
