@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists tables sizing test pytest signoff crossings clean
+.PHONY: all typical build netlists layout tables sizing test pytest signoff crossings clean
 
 all: typical
 
@@ -15,7 +15,7 @@ typical: netlists
 	  signoff sim signoff/toula.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-build: netlists tables sizing
+build: netlists layout tables sizing
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# drawn cells: each script places the kit's devices and draws its own wires
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/toula_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
 
 tables: build/gmid/.done
 
