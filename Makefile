@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout tables sizing test pytest signoff crossings clean
+.PHONY: all typical build netlists layout pictures tables sizing test pytest signoff crossings clean
 
 all: typical
 
@@ -29,6 +29,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/toula_*.tcl))
 
 layout: $(LAYOUTS)
+
+# pictures of the drawn cells, committed under doc/layout
+pictures: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/toula_*.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -26,7 +26,7 @@ icout 0 cout_top dc 0 ac 1u
 rcout cout_top 0 1g
 
 .control
-save v(supply) v(vin) v(gate) v(vout) i(vout_hold) i(visense) i(vsg) v(feedback) v(divider_top) i(vdivider) v(miller_top) v(cout_top) @m.xpass.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save v(supply) v(vin) v(gate) v(vout) i(vout_hold) i(visense) i(vsg) v(feedback) v(divider_top) i(vdivider) v(miller_top) v(cout_top)
 
 * divider ratio and current
 * res_xhigh_po can settle at a false point of hundreds of volts, so the
@@ -50,17 +50,18 @@ let isense_current = i(visense)
 let vsg_node = v(vin) - v(gate)
 meas dc vsg_2m_v find vsg_node when ipass=2m
 meas dc isense_10u find isense_current when ipass=10u
+meas dc ipass_015 find ipass at=0.15
 let leak_ua = ipass[0] * 1e6
+let leak_015_ua = ipass_015 * 1e6
 let replica_ratio = isense_10u / 10u
-print leak_ua replica_ratio
+print leak_ua leak_015_ua replica_ratio
 set vsg_value = "$&vsg_2m_v"
 
 * 2 mA operating point
 alter vsg dc = $vsg_value
 op
 let ipass_ma = i(vout_hold) * 1e3
-let vsdsat_2m_v = abs(@m.xpass.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-print ipass_ma vsdsat_2m_v
+print ipass_ma
 
 * capacitances at 100 kHz
 ac lin 1 100k 100k
