@@ -4,9 +4,9 @@ Bias generator layout and its start-up bench
 ``layout/toula_bias.tcl`` draws toula_bias with the kit's generators: a VSS p-tap rail, ten
 horizontal res_high_po strips (dummy, R1 to R8, dummy) joined in series at their ends, a second VSS
 rail, one nfet row ``D M2A M2B M1 M2C M2D D M6A..M6E D`` with M8 at its end, and a pfet_01v8_lvt row
-``D M7 M3 M4 M5 D`` with M9 at its end in one n-well tied to a VIN rail. C1 sits at the right, its
-bottom plate on the VSS rail under the nfet row. The cell is 59.6 x 25.2 um (1499 um2), with 85 fF of extracted
-wiring capacitance. ``signoff run signoff/toula_bias.toml`` passes DRC (KLayout and Magic) and LVS
+``D M7 M3 M4 M5 D`` with M9 at its end in one n-well tied to a VIN rail. C1 sits at the right,
+its bottom plate on the VSS rail under the nfet row. The cell is 59.6 x 25.2 um (1499 um2), with
+85 fF of extracted wiring capacitance. ``signoff run signoff/toula_bias.toml`` passes DRC (KLayout and Magic) and LVS
 (25 devices, 3 ports).
 
 The first build had one Magic and KLayout error: the metal3 landing of the via pair to C1's top
