@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := toula_bias toula_ota toula_pass toula_miller toula_divider toula_cout
+CELLS := toula_bias toula_ota toula_boost toula_pass toula_miller toula_divider toula_cout
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

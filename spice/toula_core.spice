@@ -3,7 +3,8 @@
 
 .subckt toula_core VIN VREF VOUT VSS FB INP
 xbias   VIN VSS VBN toula_bias
-xota    VIN VSS VBN ISENSE INP VREF GATE toula_ota
+xota    VIN VSS VBN ISENSE INP VREF GATE SENSE toula_ota
+xboost  VIN VSS VBN SENSE INP VREF GATE toula_boost
 xpass   VIN GATE VOUT ISENSE toula_pass
 xmiller GATE VOUT toula_miller
 xdiv    VOUT FB VSS toula_divider

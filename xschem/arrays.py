@@ -118,4 +118,7 @@ for row in range(4):
     y = 100 * row
     lines += resistor(row + 1, 0, y, upper[row], upper[row + 1], "150k unit, 0.69 um wide for matching")
     lines += resistor(row + 5, 500, y, lower[row], lower[row + 1], "same unit, interleaved with upper string")
+for unit in (1, 2):
+    lines += capacitor(unit, 1000 + 240 * (unit - 1), 0, 33, "FB", "VOUT", "half of Cff, 2 pF")
+lines.append(text("Cff top plate on FB, bottom plate (metal3) on VOUT", 1000, 110))
 write("toula_divider", lines)

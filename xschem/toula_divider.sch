@@ -48,3 +48,12 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=lR8p lab=lower3}
 C {devices/lab_pin.sym} 500 330 0 1 {name=lR8m lab=VSS}
 C {devices/lab_pin.sym} 480 300 0 0 {name=lR8b lab=VSS}
 T {same unit, interleaved with upper string} 560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=33 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=lC1t lab=FB}
+C {devices/lab_pin.sym} 1000 30 0 1 {name=lC1b lab=VOUT}
+T {half of Cff, 2 pF} 980 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=33 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -30 0 1 {name=lC2t lab=FB}
+C {devices/lab_pin.sym} 1240 30 0 1 {name=lC2b lab=VOUT}
+T {half of Cff, 2 pF} 1220 60 0 0 0.2 0.2 {}
+T {Cff top plate on FB, bottom plate (metal3) on VOUT} 1000 110 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -300 -240 0 0 {name=p4 lab=ISENSE}
 C {devices/iopin.sym} -300 -200 0 0 {name=p5 lab=INP}
 C {devices/iopin.sym} -300 -160 0 0 {name=p6 lab=INN}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=GATE}
+C {devices/iopin.sym} -300 -80 0 0 {name=p8 lab=SENSE}
 T {mirror load} -40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3
 L=4
@@ -111,8 +112,8 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l5s lab=VSS}
 T {fixed 0.1 uA, 0.4 x the VBN diode, sets the no-load crossover} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6
 L=2
-W=64
-nf=16
+W=128
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,11 +124,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 300 0 0 {name=l6g lab=sense}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l6g lab=SENSE}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l6d lab=tail}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l6b lab=VSS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l6s lab=VSS}
-T {1:1 ISENSE copy, weak inversion, saturates at 0.1 V} 360 360 0 0 0.2 0.2 {}
+T {2:1 ISENSE copy, 2.1 uA once the clamp holds} 360 360 0 0 0.2 0.2 {}
 T {ISENSE clamp} 760 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M8
 L=4
@@ -146,8 +147,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 780 0 0 0 {name=l8g lab=clamp}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l8d lab=ISENSE}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8b lab=VSS}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l8s lab=sense}
-T {16 x M9, limits ISENSE to 1.65-2.1 uA on its bench, 2.2 uA in circuit} 760 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l8s lab=SENSE}
+T {16 x M9, limits ISENSE to about 1 uA, reached by 5 uA of load} 760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7
 L=2
 W=64
@@ -162,8 +163,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 300 0 0 {name=l7g lab=sense}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l7d lab=sense}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l7g lab=SENSE}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l7d lab=SENSE}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l7b lab=VSS}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l7s lab=VSS}
 T {ISENSE diode, 16 x M10, 4u fingers} 760 360 0 0 0.2 0.2 {}
@@ -208,7 +209,7 @@ C {devices/lab_pin.sym} 1620 -270 0 1 {name=l13d lab=clamp}
 T {1:1, feeds the stack} 1560 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M11
 L=2
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +225,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l11g lab=VBN}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l11d lab=pbias}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l11b lab=VSS}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l11s lab=VSS}
-T {0.13 uA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
+T {65 nA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M9
 L=4
 W=4

@@ -1,0 +1,231 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -360 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} -300 -320 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -300 -280 0 0 {name=p3 lab=VBN}
+C {devices/iopin.sym} -300 -240 0 0 {name=p4 lab=SENSE}
+C {devices/iopin.sym} -300 -200 0 0 {name=p5 lab=INP}
+C {devices/iopin.sym} -300 -160 0 0 {name=p6 lab=INN}
+C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=GATE}
+T {tail} -40 380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT
+L=2
+W=128
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 500 0 0 {name=lmtg lab=SENSE}
+C {devices/lab_pin.sym} 20 470 0 1 {name=lmtd lab=tail}
+C {devices/lab_pin.sym} 20 530 0 1 {name=lmts lab=VSS}
+C {devices/lab_pin.sym} 20 500 0 1 {name=lmtb lab=VSS}
+T {2:1 copy of SENSE, 2.1 uA once the ISENSE clamp holds} -40 560 0 0 0.2 0.2 {}
+T {pair, 3:2 in equal units} -40 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MA1
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lma1g lab=INP}
+C {devices/lab_pin.sym} 20 170 0 1 {name=lma1d lab=Z}
+C {devices/lab_pin.sym} 20 230 0 1 {name=lma1s lab=tail}
+C {devices/lab_pin.sym} 20 200 0 1 {name=lma1b lab=VSS}
+T {FB unit, 8 um2: trip spread 2 mV sigma} -40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MA2
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 200 0 0 {name=lma2g lab=INP}
+C {devices/lab_pin.sym} 420 170 0 1 {name=lma2d lab=Z}
+C {devices/lab_pin.sym} 420 230 0 1 {name=lma2s lab=tail}
+C {devices/lab_pin.sym} 420 200 0 1 {name=lma2b lab=VSS}
+T {FB unit, 8 um2: trip spread 2 mV sigma} 360 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MA3
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 200 0 0 {name=lma3g lab=INP}
+C {devices/lab_pin.sym} 820 170 0 1 {name=lma3d lab=Z}
+C {devices/lab_pin.sym} 820 230 0 1 {name=lma3s lab=tail}
+C {devices/lab_pin.sym} 820 200 0 1 {name=lma3b lab=VSS}
+T {FB unit, 8 um2: trip spread 2 mV sigma} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=MB1
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=lmb1g lab=INN}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=lmb1d lab=mirror}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=lmb1s lab=tail}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=lmb1b lab=VSS}
+T {VREF unit: trips n*UT*ln(3/2) below VREF} 1960 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=MB2
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=lmb2g lab=INN}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=lmb2d lab=mirror}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=lmb2s lab=tail}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=lmb2b lab=VSS}
+T {VREF unit: trips n*UT*ln(3/2) below VREF} 2360 260 0 0 0.2 0.2 {}
+T {mirror} -40 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MP1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=lmp1g lab=mirror}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=lmp1s lab=VIN}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=lmp1d lab=mirror}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=lmp1b lab=VIN}
+T {diode, L 4u against DIBL at ff_hot} 1160 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=MP2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=lmp2g lab=mirror}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=lmp2s lab=VIN}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=lmp2d lab=Z}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=lmp2b lab=VIN}
+T {1:1 into Z} 760 -40 0 0 0.2 0.2 {}
+T {Z load and pull-down} 3500 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 -100 0 0 {name=R1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -130 0 1 {name=lr1p lab=Z}
+C {devices/lab_pin.sym} 3600 -70 0 1 {name=lr1m lab=zd}
+C {devices/lab_pin.sym} 3580 -100 0 0 {name=lr1b lab=VSS}
+T {about 45k: Z = VGS + I*R, so the pull-down grows faster than linearly} 3560 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MZ
+L=0.35
+W=0.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=lmzg lab=zd}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=lmzd lab=zd}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=lmzs lab=VSS}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=lmzb lab=VSS}
+T {diode, a twelfth of the pull-down} 3560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MPD
+L=0.35
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3980 200 0 0 {name=lmpdg lab=Z}
+C {devices/lab_pin.sym} 4020 170 0 1 {name=lmpdd lab=GATE}
+C {devices/lab_pin.sym} 4020 230 0 1 {name=lmpds lab=limit}
+C {devices/lab_pin.sym} 4020 200 0 1 {name=lmpdb lab=VSS}
+T {regular Vt: under 10 nA at rest at ff_hot} 3960 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 500 0 0 {name=MLIM
+L=0.5
+W=160
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3980 500 0 0 {name=lmlimg lab=VBN}
+C {devices/lab_pin.sym} 4020 470 0 1 {name=lmlimd lab=limit}
+C {devices/lab_pin.sym} 4020 530 0 1 {name=lmlims lab=VSS}
+C {devices/lab_pin.sym} 4020 500 0 1 {name=lmlimb lab=VSS}
+T {VBN copy bounds the pull-down, 16 uA at ss_hot} 3960 560 0 0 0.2 0.2 {}
