@@ -54,7 +54,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
@@ -67,7 +67,7 @@ clean:
 
 # block benches and short regulator benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_rc ff_cold_high_rc
-CROSSING_BENCHES := bias_startup ota_clamp pass_dc function stability load_step long_settle
+CROSSING_BENCHES := bias_startup ota_clamp pass_dc function stability load_step long_settle boost_trip boost_rest boost_band
 
 crossings: netlists
 	@mkdir -p build/crossings

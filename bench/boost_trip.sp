@@ -8,8 +8,8 @@ rsupply supply vin 1
 xbias vin 0 vbn toula_bias
 xboost vin 0 vbn sense fb vref gate toula_boost
 
-* SENSE from 2 uA into a copy of the OTA's diode
-isense vin sense 2u
+* SENSE from 1 uA, the clamped ISENSE level, into a copy of the OTA diode
+isense vin sense 1u
 xdiode sense sense 0 0 sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad=9.28 as=9.28 pd=74.56 ps=74.56
 + nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1
 
@@ -25,8 +25,9 @@ vpull gatesrc gate 0
 .control
 save v(vbn) v(fb) v(vref) i(vpull)
 
-* trip point: FB swept down from 20 mV above VREF to 80 mV below
-dc vfb 0.62 0.52 -0.0005
+* trip point: FB swept down from 80 mV above VREF to 80 mV below, so that a comparator
+* that trips above VREF still gives a (negative) figure
+dc vfb 0.68 0.52 -0.0005
 let pull = i(vpull)
 let below = v(vref) - v(fb)
 meas dc trip_below find below when pull=100n cross=1

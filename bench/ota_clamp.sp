@@ -16,7 +16,7 @@ xbias_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1
 vreplica replica_drive 0 2.2
 rreplica replica_drive replica_gate 100k
 vsense vin replica_source 0
-xreplica isense replica_gate replica_source vin sky130_fd_pr__pfet_01v8 L=0.18 W=128 nf=16
+xreplica isense replica_gate replica_source vin sky130_fd_pr__pfet_01v8 L=0.2 W=128 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -30,7 +30,7 @@ rinn reference inn 50k
 vgate gate_hold 0 {vdd - 0.5}
 rgate gate_hold gate 100
 
-xota vin 0 vbn isense inp inn gate toula_ota
+xota vin 0 vbn isense inp inn gate sense toula_ota
 
 .control
 save v(vbn) v(replica_drive) i(vsense) i(vgate) v(isense) i(vbias)

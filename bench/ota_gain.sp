@@ -12,15 +12,16 @@ xbias_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* replica stand-ins, one for each amplifier, gates set below for 1.5 uA
+* replica stand-ins, one for each amplifier, gates set below for 0.6 uA, just under the
+* ISENSE clamp (0.7 to 1.0 uA over the corners)
 vreplica replica_drive 0 1.2
 rreplica replica_drive replica_gate 100k
 vsense vin replica_source 0
-xreplica isense replica_gate replica_source vin sky130_fd_pr__pfet_01v8 L=0.18 W=128 nf=16
+xreplica isense replica_gate replica_source vin sky130_fd_pr__pfet_01v8 L=0.2 W=128 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-xreplica_short isense_short replica_gate vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=128 nf=16
+xreplica_short isense_short replica_gate vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=128 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -33,17 +34,17 @@ rinp drive inp 10k
 vinp_short drive_short 0 0.6 ac 1
 rinp_short drive_short inp_short 10k
 
-xota vin 0 vbn isense inp inn gate toula_ota
+xota vin 0 vbn isense inp inn gate sense toula_ota
 xota_short vin 0 vbn isense_short inp_short inn gate_short ota_short
 
-* GATE loads: the Miller cell to ground and the pass device's gate (7 x 128/0.18 um)
+* GATE loads: the Miller cell to ground and the pass device's gate (7 x 128/0.2 um)
 xcc gate 0 toula_miller
-xpass vin gate vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=896 nf=112
+xpass vin gate vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=896 nf=112
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 xcc_short gate_short 0 toula_miller
-xpass_short vin gate_short vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=896 nf=112
+xpass_short vin gate_short vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=896 nf=112
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -110,9 +111,9 @@ XM10 stack stack VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 save v(vin) v(vbn) v(replica_drive) v(inp) v(inp_short) v(gate) v(gate_short) i(vsense)
 + v(xota.mirror) v(xota.tail) v(xota_short.tail)
 
-* replica gate for 1.5 uA
+* replica gate for 0.6 uA
 dc vreplica 0 1.8 0.002
-meas dc replica_bias find v(replica_drive) when i(vsense)=1.5u
+meas dc replica_bias find v(replica_drive) when i(vsense)=0.6u
 alter vreplica dc = $&replica_bias
 
 * centred point, GATE at VIN - 0.7 V

@@ -19,28 +19,54 @@ iprobe 0 fb dc 0 ac 0
 
 .control
 save v(vout) v(inp) v(fb) v(xdut.vbn) i(vprobe)
-op
-let vbn_v = v(xdut.vbn)
-let vout_v = v(vout)
-print vbn_v vout_v
 
-* a dead bias or a latched loop gives no data, and so no figure
-if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
-  alter @vprobe[acmag] = 1
-  ac dec 40 0.01 1g
-  let v_forward = v(inp)
-  let v_return = v(fb)
+* The divider's voltage-dependent resistors lead ngspice astray now and then, at a different
+* sample for each way of searching: to a false operating point, or to one whose small-signal
+* matrix carries no loop gain at all (the OTA's tail does not follow INP). The first search steps
+* the sources alone, in 100 fixed steps, and the second is ngspice's own.
+option srcsteps=100
+optran 0 0 1 100n 10u 0
+let searches = 0
+let usable = 0
+while searches < 2 & usable = 0
+  if searches = 1
+    optran 1 0 1 100n 10u 0
+  end
+  op
+  let vbn_v = v(xdut.vbn)
+  let vout_v = v(vout)
+  set vbn_text = "$&vbn_v"
+  set vout_text = "$&vout_v"
+  let searches = searches + 1
+  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 40 0.01 1g
+    let v_forward = v(inp)
+    let v_return = v(fb)
+    set voltage_plot = $curplot
+    let low_gain = mag(v_return[0] / v_forward[0])
+    if low_gain > 1
+      let usable = 1
+    end
+  end
+end
 
+echo "vbn_v = $vbn_text"
+echo "vout_v = $vout_text"
+
+* a dead bias, a latched loop or a dead small-signal loop gives no data, and so no figure
+if usable = 1
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 0.01 1g
   * injected into FB; the share that goes through the probe enters INP
   let i_forward = -i(vprobe)
   let i_return = 1 - i_forward
-  let vf_re = real(ac1.v_forward)
-  let vf_im = imag(ac1.v_forward)
-  let vr_re = real(ac1.v_return)
-  let vr_im = imag(ac1.v_return)
+  let vf_re = real({$voltage_plot}.v_forward)
+  let vf_im = imag({$voltage_plot}.v_forward)
+  let vr_re = real({$voltage_plot}.v_return)
+  let vr_im = imag({$voltage_plot}.v_return)
   let if_re = real(i_forward)
   let if_im = imag(i_forward)
   let ir_re = real(i_return)
@@ -49,7 +75,7 @@ if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
   set wr_vecnames
   wrdata stability.txt vf_re vf_im vr_re vr_im if_re if_im ir_re ir_im
 else
-  echo "not regulating at the operating point: no loop data"
+  echo "not regulating at the operating point, or no loop gain: no loop data"
 end
 .endc
 

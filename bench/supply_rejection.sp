@@ -11,27 +11,46 @@ iload vout 0 2m
 
 * start the operating point search near the regulated state
 * The sign-off options set gminsteps=0 as well, since gmin stepping can stop on a false point of the divider.
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control
 save v(vout) v(vin) v(xdut.xcore.vbn)
-op
-let vbn_v = v(xdut.xcore.vbn)
-let vout_v = v(vout)
-print vbn_v vout_v
-set vbn_value = "$&vbn_v"
-set vout_value = "$&vout_v"
-ac dec 20 10 10meg
-let rejection = -db(v(vout) / v(vin))
-meas ac rejection_1k find rejection at=1k
-let vbn_v = $vbn_value
-let vout_v = $vout_value
 
-if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
+* The divider's voltage-dependent resistors lead ngspice astray now and then: to a false
+* operating point, or to one whose small-signal matrix carries no loop gain, so that VOUT follows
+* VIN even at 10 Hz. The first search steps the sources alone, in 100 fixed steps, and the second
+* is ngspice's own.
+option srcsteps=100
+optran 0 0 1 100n 10u 0
+let searches = 0
+let usable = 0
+while searches < 2 & usable = 0
+  if searches = 1
+    optran 1 0 1 100n 10u 0
+  end
+  op
+  let vbn_v = v(xdut.xcore.vbn)
+  let vout_v = v(vout)
+  set vbn_text = "$&vbn_v"
+  set vout_text = "$&vout_v"
+  let searches = searches + 1
+  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
+    ac dec 20 10 10meg
+    let rejection = -db(v(vout) / v(vin))
+    if rejection[0] > 20
+      let usable = 1
+    end
+  end
+end
+echo "vbn_v = $vbn_text"
+echo "vout_v = $vout_text"
+
+if usable = 1
+  meas ac rejection_1k find rejection at=1k
   let psrr_1k_db = rejection_1k
   print psrr_1k_db
 else
-  echo "not regulating at the operating point: no figure"
+  echo "not regulating at the operating point, or no loop gain: no figure"
 end
 .endc
 .end

@@ -5,8 +5,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 the plan. Each finding below names the failing case, how bad it is, what was done about it and which
 bench or run shows it covered. R1 to R11 come from the first review of the plan; C1 comes from a
 second reading of the plan and the requirements, in which nothing was simulated; C2 was found by
-the run at the crossings of the ranges (``make crossings``). Findings are
-worked through again when the architecture changes.
+the run at the crossings of the ranges (``make crossings``). R12 to R16 come from the review of the
+transient change (the dip comparator ``toula_boost``, Cff and the smaller replica share of the
+tail), held with only the requirements and the changed plan, and B1 and B2 were found while
+building it. R17 to R20 come from a second review of the same change as built, held with only the
+requirements and a summary of the built circuit; that reviewer built a transistor model of the
+plan from its sizes and ran about 330 short ngspice cases on it. Findings are worked through again when the architecture changes.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +104,112 @@ worked through again when the architecture changes.
        its r_o, and that local loop through GATE and the replica exceeds unity below the clamp's
        knee. The loop gain measured at FB is then about 80 dB with a phase of 180 degrees at DC.
      - medium
-     - None yet. The regulator held 1.2021 V through the 30 ms ``long_settle`` transient there. Halving the tail
-       copy removed the sign flip but cost 19 mV of undershoot and over 40% of the crossover at 2 mA,
-       so it was not kept. A smaller local loop gain (clamp knee, copy ratio or a cascode on the
-       output side) is for the next round.
-     - ``make crossings`` (``stability`` at ss_hot_low_rc); pending row ``crossing_ss_hot_low_rc``
+     - The ISENSE clamp was halved to about 1 uA, which it reaches near 5 uA of load, and the tail
+       copy went to 2:1, so the local loop is cut by the clamp from 5 uA up and the tail still
+       reaches 2.1 uA at 2 mA. Cc went from 8 to 9.6 pF for the margin at 5 uA there
+       (``notes/tail_share.rst``). The crossing is a corner of our own configuration,
+       ``ss_hot_low_rc``.
+     - row ``phase_margin_crossing`` (``stability`` at 5 and 10 uA, 30 mismatch samples)
+   * - R12
+     - Comparator on at rest. Unequal drain voltages in the pair and the mirror (Z low, the mirror
+       diode near VIN - 0.5 V) shift the trip by 4 to 12 mV towards VREF at 2 mA at ss_cold and at
+       ff_hot, FB rests 1 to 2 mV below VREF, and about 5 mV of 3 sigma offset remains, against a
+       threshold of 8 to 12 mV. The pull-down then conducts at rest.
+     - high
+     - 3:2 pair at L = 2 um with a long 2/4 um mirror and a regular-Vt pull-down behind a resistor
+       and diode load on Z (``notes/comparator_rest.rst``). With the bleed of R17 the trip sits 12.8 /
+       14.6 / 16.3 / 11.4 mV below VREF at tt / ss_cold / ss_hot / ff_hot (``boost_trip`` in the
+       sign-off run; the comparator runs from its schematic), with a sigma of about 1.9 mV at ff_hot.
+       That is about 1.5 times the rest error at ff_hot, not the twice that was aimed at, so the aim
+       is on the pending list.
+     - rows ``boost_rest_current`` and ``boost_rest_ripple`` at every corner and
+       ``boost_rest_current_mismatch`` and ``boost_rest_ripple_mismatch`` with 30 samples; row
+       ``comparator_trip``
+   * - R13
+     - Unstable loop in the comparator's band. Once the pull-down carries tens of nanoamps the
+       second loop from FB to GATE has little margin, and a slow ramp or a sample from R12 can park
+       it there, while the stability bench measures with the comparator off.
+     - high
+     - The comparator is a large-signal path that must never rest in its band. Its pull-down rises
+       faster than linearly, since V(Z) = VGS + I R1, so it is weak near the trip and strong beyond.
+       ``boost_loop`` holds it at 80 nA with an offset on VREF and prints the in-band margin, about 0
+       degrees at tt (schematic), with no row.
+     - rows ``boost_rest_ripple`` and ``ramp_ripple`` (``boost_band``, a 200 us ramp from 10 uA to
+       2 mA) at every corner, and the mismatch rows of R12
+   * - R14
+     - Local loop through the replica tail. In weak inversion every OTA current scales with the tail,
+       so the local loop gain follows the replica's share of it and can pass one at ss, 85 C,
+       1.62 V, low R and C, at 5 and 10 uA.
+     - medium
+     - The share is set by the clamp, which is reached near 5 uA of load (C2).
+     - row ``phase_margin_crossing`` at ``ss_hot_low_rc`` with 30 mismatch samples
+   * - R15
+     - Supply rejection and no-load margin lost together when the tail copy is cut and Cc changed.
+     - medium
+     - The full tail is kept at 2 mA. Supply rejection at 1 kHz reads 40.0 dB at ss_cold and 41.4 dB
+       at ss_hot in the sign-off run on the extracted core, after Cc went to 11.2 pF for R18, so the
+       44 dB aim at the slow corners is missed and listed as pending. Cc of 9.6 pF gave 41.2 dB at
+       ss_cold but 44.4 degrees at the crossing corner (``notes/replica_tail_loop.rst``). No-load margin is 45 degrees or more at every corner.
+     - ``supply_rejection`` at every corner; ``phase_margin_no_load``
+   * - R16
+     - Pass-device leakage judged at the wrong gate voltage. GATE reaches only about VIN - 0.1 V,
+       where a weak-inversion device carries ten times its leakage at VSG = 0.
+     - low
+     - Limit restated as the pass current at VSG = 0.15 V, at most half the divider's no-load
+       current at ff_hot. L = 0.18 um let 0.52 uA through there, so the pass device went to
+       L = 0.2 um, 75 nA (``notes/pass_leakage.rst``).
+     - row ``pass_leakage`` (``pass_dc`` at ff_hot); ``quiescent`` at no load at ff_hot
+   * - B1
+     - Falling step, 2 mA to 10 uA. The comparator only pulls GATE down, so on the way back the
+       small-signal loop alone lifts GATE, and VOUT overshoots by 167 mV at tt with 5 us edges and
+       246 mV with 1 us edges (``load_step`` and ``load_step_fast``, extracted core). The specification
+       has no row for it.
+     - medium
+     - None in the circuit. The overshoot is printed as ``fall_overshoot_mv`` and goes into the
+       datasheet.
+     - ``load_step`` and ``load_step_fast`` print it
+   * - B2
+     - In-band margin of the comparator loop is about 0 degrees when it is held at 80 nA, worse than
+       the review's estimate for a linear pull-down.
+     - medium
+     - Kept out of its band by R12 and R13. A sample parked in band would ring, which the ripple
+       rows catch.
+     - ``boost_loop`` prints it; rows of R12 and R13
+   * - R17
+     - Comparator in its band at no load. The comparator's tail is then only its copy of a small
+       ISENSE, the trip falls to about 8 mV at tt, and mismatch samples rest a few millivolts from
+       it with only 3 to 15 nA in the pull-down, under the 50 nA rest row. The reviewer's model
+       gave 27, 20 and 44 degrees in 3 of 20 samples at tt, and our schematic 36.9 degrees in the
+       worst of 30 samples at tt.
+     - high
+     - A 26 nA bleed from VBN holds Z low until the pair is well past its trip
+       (``notes/comparator_rest.rst``). The worst no-load margin over 30 samples at tt, ff_hot and
+       ss_cold rose to 47.5 degrees, for about 4 mV more undershoot at ss_hot. The reviewer's
+       other fixes (a tail floor from VBN, a larger pair) were tried or weighed there; the floor
+       made it worse.
+     - row ``phase_margin_no_load_mismatch`` (``stability`` at no load, 30 samples, every corner)
+   * - R18
+     - Local loop through the replica-fed tail above unity below the clamp's knee, at 0.5 to 3 uA
+       of load, where no row looked: the loop gain's phase flips at DC in samples at tt and ss_cold
+       at no load and 2 uA. Our first sign-off run found the same at 5 uA at ss_hot_low_rc in 6 of
+       30 samples.
+     - medium
+     - Mirror 48/4 um for gm/ID near 17, fixed tail 0.3 uA, Cc 11.2 pF
+       (``notes/replica_tail_loop.rst``).
+     - rows ``phase_margin_light`` (2 uA, every corner) and ``phase_margin_crossing``
+   * - R19
+     - Step up from no load rebounds above 1.2 V: 0 to 10 uA with a 1 us edge dips 61 mV and comes
+       back 59 mV high at tt in the reviewer's model.
+     - low
+     - None in the circuit, since the step starts outside the specified load range.
+       ``load_step_light`` steps from 0 to 10 uA and back with 1 us edges and prints the dip, 68 mV,
+       and the overshoot on the way back, 68 mV, at tt (extracted core), with no row.
+     - ``load_step_light``, printed only
+   * - R20
+     - Figures of the plan that disagree with the kit: R1 is 56 kOhm at tt (46 to 67 kOhm over the
+       corners), not 45 kOhm, and the rest current of the pull-down depends on the load.
+     - low
+     - The comment beside R1 gives the kit's value; ``boost_rest`` prints the worst rest current of
+       its three loads.
+     - ``boost_rest``
+

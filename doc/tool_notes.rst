@@ -15,3 +15,25 @@ Facts about the tools met while building the first cut, beyond those the team al
   ``@m...[id]`` becomes a scalar. Repeat ``save`` after ``reset``.
 - Default operating points land on a false point of the res_xhigh_po divider now and then; the
   sign-off options set ``gminsteps=0`` (``notes/divider_false_op.rst``).
+- The pin order of an xschem symbol sets the port order of the subcircuit it netlists, whatever the
+  order of the iopins in the schematic. The instance lines in ``spice/toula_core.spice`` follow the
+  symbols.
+- xschem also exits 10 when two instances overlap exactly, as a copied device left on top of its
+  original does.
+- Two ``signoff sim`` runs of the same configuration and bench at the same time share one run
+  folder under ``build/signoff`` and spoil each other. Parallel hand runs use copies of the
+  configuration under other names.
+- Magic extracts the pass array as one device per finger (128 fingers), which makes a whole-regulator
+  transient about four times slower than on the schematic (``load_step`` at tt took 55 s against
+  12 s).
+- ngspice's ``optran`` command in a control block sets, for the next ``op``, whether Newton's first
+  iteration, gmin stepping and source stepping run (``optran 0 0 1 100n 10u 0`` steps the sources
+  alone). A second ``op`` makes a new plot, so vectors of an earlier ``ac`` plot are best named
+  through ``$curplot`` saved at the time.
+- ngspice reports an overflow inside the res_xhigh_po model's expression (``out of range for ^``)
+  as an error even when the search that met it goes on to a good operating point, and signoff
+  counts any such error as a failed run.
+- signoff flags a figure that sits far below its limit as a possible unit slip; the bench's
+  ``as_printed`` list confirms that the figure is printed in the row's unit.
+- While any cell of a configuration runs from its schematic, signoff labels every row "on the
+  schematic", even where the drawn cells are simulated from their extracted netlists.

@@ -1,6 +1,6 @@
 # toula_miller: Miller capacitor, MIM units in one row
 
-set units 5
+set units 7
 set cap_width 30
 set cap_length 26.5
 

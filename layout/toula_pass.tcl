@@ -3,7 +3,7 @@
 set units 8
 set unit_width 128
 set fingers 16
-set length 0.18
+set length 0.2
 
 cellname rename (UNNAMED) toula_pass
 

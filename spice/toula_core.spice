@@ -10,7 +10,8 @@ xmiller GATE VOUT toula_miller
 xdiv    VOUT FB VSS toula_divider
 xcout   VOUT VSS toula_cout
 
-* estimated wire loads, about 0.1 fF/um of met1/met2 over field with fringe
+* Estimated loads of the routes between cells, about 0.1 fF/um of met1/met2 over field with
+* fringe. The cells are drawn and extracted, but these routes are not drawn yet, so they stay.
 * GATE: OTA output to the pass array and the Miller top plate, about 300 um
 cw_gate   GATE   VSS 30f
 * FB and INP: divider tap to the input pair, about 150 um

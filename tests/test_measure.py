@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from toula.measure import MeasureError, crossover, middlebrook, phase_margin, settling, undershoot
+from toula.measure import MeasureError, crossover, middlebrook, overshoot, phase_margin, ripple, settling, undershoot
 
 FREQUENCY = np.logspace(0, 9, 2000)
 
@@ -171,3 +171,63 @@ def test_garbled_trace_fails():
         settling(time, vout, 15e-6, 38e-6)
     with pytest.raises(MeasureError):
         undershoot(time[:-1], vout[1:] * 0 + 1.2, 10e-6, 15e-6, 38e-6 + 1)
+
+
+# overshoot after a falling load edge
+
+def fall_trace(rise):
+    time = np.linspace(0, 50e-6, 50001)
+    vout = np.full_like(time, 1.197)
+    after = time >= 10e-6
+    vout[after] = 1.201 + rise * (time[after] - 10e-6) / 1e-6 * np.exp(1 - (time[after] - 10e-6) / 1e-6)
+    return time, vout
+
+
+@pytest.mark.parametrize("rise", [0.010, 0.040])
+def test_overshoot_known_rise(rise):
+    time, vout = fall_trace(rise)
+    assert overshoot(time, vout, 10e-6, 48e-6) == pytest.approx(rise, rel=0.01)
+
+
+def test_overshoot_is_a_rise_not_a_drop():
+    time, vout = fall_trace(-0.030)
+    assert overshoot(time, vout, 10e-6, 48e-6) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("level", [1.8, 0.0])
+def test_overshoot_of_a_flat_or_dead_output_fails(level):
+    time = np.linspace(0, 50e-6, 5001)
+    with pytest.raises(MeasureError, match="not regulating"):
+        overshoot(time, np.full_like(time, level), 10e-6, 48e-6)
+
+
+# ripple on a slow ramp
+
+def ramp_trace(amplitude, period=0.5e-6):
+    time = np.arange(0, 200e-6, 10e-9)
+    vout = 1.204 - 0.006 * time / 200e-6 + amplitude * np.sin(2 * np.pi * time / period)
+    return time, vout
+
+
+@pytest.mark.parametrize("amplitude", [0.0005, 0.002])
+def test_ripple_known_sine_on_a_drift(amplitude):
+    time, vout = ramp_trace(amplitude)
+    assert ripple(time, vout, 10e-6, 190e-6, 2e-6) == pytest.approx(2 * amplitude, rel=0.05)
+
+
+def test_ripple_leaves_the_drift_out():
+    time, vout = ramp_trace(0.0)
+    assert ripple(time, vout, 10e-6, 190e-6, 2e-6) < 1e-5
+
+
+def test_ripple_of_a_dead_output_fails():
+    time = np.arange(0, 200e-6, 10e-9)
+    with pytest.raises(MeasureError, match="not regulating"):
+        ripple(time, np.zeros_like(time), 10e-6, 190e-6, 2e-6)
+
+
+def test_ripple_on_an_uneven_grid_fails():
+    time, vout = ramp_trace(0.001)
+    time = time * (1 + 0.1 * (time / time[-1]) ** 2)
+    with pytest.raises(MeasureError, match="uniform"):
+        ripple(time, vout, 10e-6, 190e-6, 2e-6)

@@ -37,15 +37,37 @@ def test_stability_post_reads_a_known_loop(tmp_path):
     assert figures["crossover_khz"] == pytest.approx(1000, rel=0.02)
 
 
-def test_load_step_post_reads_a_known_dip(tmp_path):
-    time = np.linspace(0, 150e-6, 15001)
+def step_table(folder, dip, rise, edge=5e-6):
+    time = np.linspace(0, 200e-6, 20001)
     vout = np.full_like(time, 1.2)
-    dip = (time > post.EDGE_START) & (time < post.EDGE_START + 2e-6)
-    vout[dip] -= 0.08 * np.sin(np.pi * (time[dip] - post.EDGE_START) / 2e-6)
-    write_table(tmp_path / "load_step.txt", "time", {"x": time, "vout": vout})
+    down = (time > post.RISE_START) & (time < post.RISE_START + 2e-6)
+    vout[down] -= dip * np.sin(np.pi * (time[down] - post.RISE_START) / 2e-6)
+    up = (time > post.FALL_START) & (time < post.FALL_START + 2e-6)
+    vout[up] += rise * np.sin(np.pi * (time[up] - post.FALL_START) / 2e-6)
+    write_table(folder / "load_step.txt", "time", {"x": time, "vout": vout, "edge": np.full_like(time, edge)})
+
+
+@pytest.mark.parametrize("dip, rise", [(0.080, 0.030), (0.030, 0.080)])
+def test_load_step_post_reads_a_known_dip_and_overshoot(tmp_path, dip, rise):
+    step_table(tmp_path, dip, rise)
     figures = post.load_step(tmp_path)
-    assert figures["undershoot_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["undershoot_mv"] == pytest.approx(dip * 1e3, abs=0.5)
+    assert figures["fall_overshoot_mv"] == pytest.approx(rise * 1e3, abs=0.5)
     assert figures["settle_us"] == pytest.approx(0, abs=0.01)
+
+
+def test_load_step_post_refuses_an_edge_longer_than_the_gap(tmp_path):
+    step_table(tmp_path, 0.05, 0.02, edge=60e-6)
+    with pytest.raises(MeasureError, match="edge time"):
+        post.load_step(tmp_path)
+
+
+def test_boost_band_post_reads_a_known_ripple(tmp_path):
+    time = np.arange(0, 320e-6, 10e-9)
+    vout = 1.204 - 0.005 * np.clip((time - post.RAMP_START) / 200e-6, 0, 1)
+    vout += 0.0008 * np.sin(2 * np.pi * time / 0.3e-6)
+    write_table(tmp_path / "boost_band.txt", "time", {"x": time, "vout": vout})
+    assert post.boost_band(tmp_path)["ramp_ripple_mv"] == pytest.approx(1.6, rel=0.05)
 
 
 def test_main_prints_figures_and_fails_without_data(tmp_path, monkeypatch, capsys):
@@ -83,7 +105,8 @@ def test_reader_refuses_missing_empty_and_short_files(tmp_path):
 
 
 def test_flat_supply_trace_gives_no_undershoot(tmp_path):
-    time = np.linspace(0, 150e-6, 1501)
-    write_table(tmp_path / "load_step.txt", "time", {"x": time, "vout": np.full_like(time, 1.8)})
+    time = np.linspace(0, 200e-6, 2001)
+    write_table(tmp_path / "load_step.txt", "time",
+                {"x": time, "vout": np.full_like(time, 1.8), "edge": np.full_like(time, 5e-6)})
     with pytest.raises(MeasureError, match="not regulating"):
         post.load_step(tmp_path)

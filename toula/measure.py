@@ -62,16 +62,22 @@ def undershoot(time, vout, edge_start, edge_stop, window_stop, reference=None, r
     return float(reference - after.min())
 
 
+def _final_level(time, vout, window_start, window_stop, final_window):
+    """Mean of VOUT over the last final_window before window_stop, checked to be regulated."""
+    if not window_start + final_window < window_stop:
+        raise MeasureError("the window after the edge is shorter than the span that sets the final value")
+    final = plateau(time, vout, window_stop - final_window, window_stop, "final level")
+    check_regulated(final, "VOUT at the end of the window")
+    return final
+
+
 def settling(time, vout, edge_stop, window_stop, tolerance=0.01, final_window=1e-6):
     """Time from edge_stop until VOUT stays within tolerance (a fraction) of its final value.
 
     The final value is the mean over the last final_window before window_stop, which must itself be settled.
     """
     time, vout = _trace(time, vout, "vout")
-    if not edge_stop + final_window < window_stop:
-        raise MeasureError("the window after the edge is shorter than the span that sets the final value")
-    final = plateau(time, vout, window_stop - final_window, window_stop, "final level")
-    check_regulated(final, "VOUT at the end of the window")
+    final = _final_level(time, vout, edge_stop, window_stop, final_window)
     part_time, part = _window(time, vout, edge_stop, window_stop, "after the edge")
     outside = np.abs(part - final) > tolerance * abs(final)
     tail = part_time >= window_stop - final_window
@@ -86,6 +92,39 @@ def settling(time, vout, edge_stop, window_stop, tolerance=0.01, final_window=1e
     limit = tolerance * abs(final)
     crossing = t0 + (t1 - t0) * (e0 - limit) / (e0 - e1) if e0 != e1 else t1
     return float(crossing - edge_stop)
+
+
+def overshoot(time, vout, edge_start, window_stop, final_window=1e-6):
+    """Largest rise of VOUT above its final level, from the start of a falling load edge to window_stop.
+
+    The final level is the mean over the last final_window before window_stop.
+    """
+    time, vout = _trace(time, vout, "vout")
+    final = _final_level(time, vout, edge_start, window_stop, final_window)
+    _, after = _window(time, vout, edge_start, window_stop, "after the edge")
+    return float(max(after.max() - final, 0.0))
+
+
+def ripple(time, vout, start, stop, span):
+    """Peak-to-peak of VOUT about its own running mean over span, between start and stop.
+
+    A slow drift such as load regulation along a ramp stays in the running mean; an oscillation
+    much faster than span does not.
+    """
+    time, vout = _trace(time, vout, "vout")
+    if span <= 0 or not start + 2 * span < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is too short for a running mean over {span:g} s")
+    part_time, part = _window(time, vout, start, stop, "ripple window")
+    step = np.diff(part_time)
+    if np.ptp(step) > 1e-3 * step.mean():
+        raise MeasureError("the ripple window is not on a uniform time grid")
+    width = int(round(span / step.mean()))
+    if width < 3:
+        raise MeasureError("the running mean spans fewer than three points")
+    check_regulated(float(np.mean(part)), "VOUT over the ripple window")
+    mean = np.convolve(part, np.ones(width) / width, mode="valid")
+    residual = part[width // 2: width // 2 + len(mean)] - mean
+    return float(np.ptp(residual))
 
 
 def middlebrook(v_forward, v_return, i_forward, i_return):

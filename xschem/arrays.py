@@ -14,7 +14,7 @@ HEADER = [
     "T {typed out by arrays.py; edit the script, not this file} -200 -140 0 0 0.3 0.3 {}",
 ]
 
-PFET = """L=0.18
+PFET = """L=0.2
 W=128
 nf=16
 mult=1
@@ -89,15 +89,15 @@ for unit in range(1, 9):
         label("l%ss" % name, x + 20, -30, "VIN"),
         label("l%sb" % name, x + 20, 0, "VIN"),
         label("l%sd" % name, x + 20, 30, "ISENSE" if replica else "VOUT"),
-        text("replica, one unit in eight" if replica else "2 mA / 7 at VSG 1.04 V, ss_cold", x - 40, 60),
+        text("replica, one unit in eight" if replica else "2 mA / 7 at VSG 1.08 V, ss_cold", x - 40, 60),
     ]
-lines.append(text("L 0.18: 2.5x gm*ro, and L 0.15 leaks 2 uA at ff_hot", 0, 110))
+lines.append(text("L 0.2: 75 nA at VSG 0.15 V at ff_hot, where L 0.18 lets 0.52 uA through", 0, 110))
 write("toula_pass", lines)
 
 # Miller capacitor
 lines = ports("GATE", "VOUT")
-for unit in range(1, 6):
-    lines += capacitor(unit, 240 * (unit - 1), 0, 26.5, "GATE", "VOUT", "1.6 pF, fifth of Cc")
+for unit in range(1, 8):
+    lines += capacitor(unit, 240 * (unit - 1), 0, 26.5, "GATE", "VOUT", "1.6 pF, seventh of Cc")
 lines.append(text("Bottom plate on VOUT keeps its substrate load off GATE", 0, 110))
 write("toula_miller", lines)
 

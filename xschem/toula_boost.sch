@@ -167,11 +167,30 @@ C {devices/lab_pin.sym} 820 -70 0 1 {name=lmp2d lab=Z}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=lmp2b lab=VIN}
 T {1:1 into Z} 760 -40 0 0 0.2 0.2 {}
 T {Z load and pull-down} 3500 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MBL
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=lmblg lab=VBN}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=lmbld lab=Z}
+C {devices/lab_pin.sym} 3620 330 0 1 {name=lmbls lab=VSS}
+C {devices/lab_pin.sym} 3620 300 0 1 {name=lmblb lab=VSS}
+T {bleed, 26 nA from VBN: Z stays low until the pair is well past its trip} 3560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3600 -100 0 0 {name=R1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 -130 0 1 {name=lr1p lab=Z}
 C {devices/lab_pin.sym} 3600 -70 0 1 {name=lr1m lab=zd}
 C {devices/lab_pin.sym} 3580 -100 0 0 {name=lr1b lab=VSS}
-T {about 45k: Z = VGS + I*R, so the pull-down grows faster than linearly} 3560 -40 0 0 0.2 0.2 {}
+T {56k at tt: Z = VGS + I*R, so the pull-down grows faster than linearly} 3560 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MZ
 L=0.35
 W=0.7

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -300 -80 0 0 {name=p8 lab=SENSE}
 T {mirror load} -40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3
 L=4
-W=6
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l3g lab=mirror}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l3s lab=VIN}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3b lab=VIN}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3d lab=mirror}
-T {L 4u for r_o, narrow for the mirror pole} -40 -240 0 0 0.2 0.2 {}
+T {L 4u for r_o, 48u wide for gm/ID 17: keeps the replica-tail loop under one} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M4
 L=4
-W=6
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,7 +93,7 @@ T {matches M1, lvt for 0.15 V tail headroom} 360 60 0 0 0.2 0.2 {}
 T {tail} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
 L=2
-W=8
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l5g lab=VBN}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l5d lab=tail}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l5b lab=VSS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l5s lab=VSS}
-T {fixed 0.1 uA, 0.4 x the VBN diode, sets the no-load crossover} -40 360 0 0 0.2 0.2 {}
+T {fixed 0.3 uA, 1.2 x the VBN diode: replica share of the tail at most 0.85} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6
 L=2
 W=128

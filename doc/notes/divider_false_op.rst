@@ -15,3 +15,18 @@ Fix: ``gminsteps=0`` in the sign-off options, so that a failed operating point i
 stepping, which ramps the supplies up as a real power-up does. The regulation and dropout benches
 use slow transient ramps instead of DC sweeps. Every bench still checks VOUT and VBN after its
 operating point and prints no figure when either is off.
+
+With the extracted core and mismatch samples the stability bench met the problem again in two
+forms: a false point with VOUT at 1.77 V at 2 mA at tt (FB computed at -733 V), and in 8 of 30
+samples at 2 mA an operating point that looked regulated but whose small-signal matrix carried no
+loop gain, since the OTA's tail did not follow INP at all. Source stepping alone, in 100 fixed
+steps (``optran 0 0 1`` with ``srcsteps=100``), cured the second form at 2 mA but found false
+points in 9 of 30 samples at 10 uA, where ngspice's own search was right.
+
+Fix: the stability bench searches twice. It takes the first point that regulates and shows loop
+gain above one at its lowest frequency, first by source stepping alone and then by ngspice's own
+search, and gives no figure if neither does. The supply rejection bench retries by source stepping
+when its first point does not regulate. In about one sample in ten at 2 mA the resistor's
+expression still overflows during the stepping (``out of range for ^``) before the search
+recovers; ngspice reports it as an error, so such a run counts as failed. No mismatch row runs
+the stability bench at 2 mA.

@@ -13,123 +13,175 @@ extracted from ngspice sweeps of the kit's devices. The OTA tail has a small fix
 copied from a replica of the pass device, so the loop slows down at light load where the output
 pole is low, and the quiescent current stays small.
 
+At microamp bias the small-signal loop cannot follow a 10 µA to 2 mA step in 5 µs: the pass gate
+would have to fall about 90 mV while the OTA has only a few microamps to move it. A dip comparator
+(`toula_boost`) carries that step. It compares FB with VREF through a 3:2 pair, so it trips about
+10 to 17 mV below VREF, and its output pulls GATE down through a device bounded by a copy of VBN.
+Its tail is a copy of the replica current, so it is fast whenever there is load, and a 26 nA bleed
+holds it off at rest. Cff across the upper divider string speeds the loop's answer to the dip.
+
 ```
- VIN ──┬──────────────┬───────────────────────────┬─────────────┐
-       │              │                           │             │
-  ┌────┴─────┐  VBN  ┌┴──────────────┐   GATE    ┌┴──────────┐  │
-  │ bias     ├──────►│ OTA, 5T       ├─────┬────►│ pass PMOS │  │
-  │ beta     │ VREF ─┤ INN       INP │     │     │ + replica │  │
-  │ mult.    │       │ tail ◄ clamp ◄┼─────┼─────┤ ISENSE    │  │
-  └────┬─────┘       └┬──────────▲───┘    ═╪═ Cc └─┬─────────┘  │
-       │              │          │ FB      │       │            │
-      VSS            VSS    ┌────┴─────┐   └───────┼──► VOUT ──► load
-                            │ divider  ├───────────┤
-                            │ 2 x 600k │       ═══╪═══ Cout 50 pF
-                            └────┬─────┘          │
-                                VSS              VSS
+ VIN ──┬──────────────┬─────────────────────────────┬─────────────┐
+       │              │                             │             │
+  ┌────┴─────┐  VBN  ┌┴──────────────┐    GATE     ┌┴──────────┐  │
+  │ bias     ├──────►│ OTA, 5T       ├──────┬─────►│ pass PMOS │  │
+  │ beta     │ VREF ─┤ INN       INP │      │      │ + replica │  │
+  │ mult.    │       │ tail ◄ clamp ◄┼──────┼──────┤ ISENSE    │  │
+  └────┬─────┘       └┬──────────▲───┘      │      └─┬─────────┘  │
+       │              │          │      ┌───┴────┐   │            │
+      VSS            VSS         │ FB   │ dip    │  ═╪═ Cc        │
+                                 ├─────►│ compar.│   │            │
+                            ┌────┴─────┐└────────┘   ├──► VOUT ──► load
+                            │ divider  ├─────────────┤
+                            │ 2 x 600k │ Cff     ═══╪═══ Cout 50 pF
+                            └────┬─────┘            │
+                                VSS                VSS
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/toula.toml`, as `make test` runs it in
-CI, on the schematic
-netlists (transistor level, with junction areas and estimated wire loads, no layout yet), at the
-four locked corners: tt (27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot
-(85 °C, 1.98 V), the slow corners with high R and C and ff_hot with low. The mismatch rows use 30
-fixed-seed samples at each corner.
+The figures below come from one run of `signoff run signoff/toula.toml` on the design as committed,
+the same command that `make test` runs in CI. It took 30 minutes on 8 cores shared with other runs.
+The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
+their extracted layouts; the dip comparator, the divider with Cff and the output capacitor run from
+their schematics, and the routes between cells carry estimated loads. The locked corners are tt
+(27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), the
+slow corners with high R and C and ff_hot with low. Our own configuration adds ss_hot_low_rc (ss,
+85 °C, 1.62 V, low R and C), where the regulator's rows run as well. Mismatch rows use 30 fixed-seed
+samples at each corner named.
 
 | Row | Limit | tt | Worst | Bench | Status |
 |---|---|---|---|---|---|
-| regulates_typical | ≤ 45 mV | 3.78 mV | | function | met |
-| regulates | ≤ 45 mV | 3.78 mV | 4.50 mV, ss_cold | function | met |
-| output_low | ≥ 1.155 V | 1.1954 V | 1.1944 V, ss_cold | regulation | met |
-| output_high | ≤ 1.245 V | 1.2007 V | 1.2032 V, ff_hot | regulation | met |
-| output_low_mismatch | ≥ 1.155 V | 1.1875 V | 1.1864 V, ss_cold | regulation | met |
-| output_high_mismatch | ≤ 1.245 V | 1.2102 V | 1.2128 V, ff_hot | regulation | met |
-| load_regulation | ≤ 10 mV | 4.49 mV | 6.21 mV, ff_hot | regulation | met |
-| quiescent_current | ≤ 6 µA | 2.71 µA | | quiescent | met |
-| quiescent_current_stretch | ≤ 3 µA | 2.71 µA | | quiescent | met (stretch) |
-| phase_margin, 10 µA and 2 mA | ≥ 45° | 58.4°, 81.5° | 55.1°, ff_hot, 10 µA | stability | met |
-| undershoot | ≤ 100 mV | 154.7 mV | 181.9 mV, ss_hot | load_step | **missed** |
-| settling | ≤ 10 µs | 0.08 µs | 0.45 µs, ss_hot | load_step | met |
-| supply_rejection | ≥ 40 dB | 46.6 dB | 43.9 dB, ss_cold | supply_rejection | met |
-| power_up, 10 µA and 2 mA | ≤ 2 % | below 0.001 % | below 0.001 % | power_up | met |
+| regulates_typical | ≤ 45 mV | 9.75 mV | | function | met |
+| regulates | ≤ 45 mV | 9.75 mV | 10.48 mV, ss_cold | function | met |
+| output_low | ≥ 1.155 V | 1.1890 V | 1.1878 V, ss_cold | regulation | met |
+| output_high | ≤ 1.245 V | 1.1968 V | 1.1988 V, ss_hot_low_rc | regulation | met |
+| output_low_mismatch | ≥ 1.155 V | | 1.1801 V, ss_cold | regulation | met |
+| output_high_mismatch | ≤ 1.245 V | | 1.2045 V, ss_hot | regulation | met |
+| load_regulation | ≤ 10 mV | 6.54 mV | 7.34 mV, ss_hot | regulation | met |
+| quiescent_current | ≤ 6 µA | 3.25 µA | | quiescent | met |
+| quiescent_current_stretch | ≤ 3 µA | 3.25 µA | | quiescent | missed (stretch) |
+| phase_margin, 10 µA and 2 mA | ≥ 45° | 68.1°, 95.5° | 60.4°, ff_hot, 10 µA | stability | met |
+| undershoot | ≤ 100 mV | 81.0 mV | 94.5 mV, ss_hot | load_step | met |
+| settling | ≤ 10 µs | 0.19 µs | 0.81 µs, ss_hot | load_step | met |
+| supply_rejection | ≥ 40 dB | 43.4 dB | 40.0 dB, ss_cold | supply_rejection | met |
+| power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
 | model_undershoot | ≤ 15 % | | | model | not built |
-| dropout_stretch (ss_cold) | ≤ 250 mV | | 70.9 mV, ss_cold | dropout | met (stretch) |
-| phase_margin_no_load (own) | ≥ 45° | 50.3° | 47.2°, ff_hot | stability | met |
-| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.26 µA, 6.43 µA | 8.69 µA, ff_hot, 2 mA | quiescent | met |
+| dropout_stretch (ss_cold) | ≤ 250 mV | | 78.9 mV, ss_cold | dropout | met (stretch) |
+| phase_margin_no_load (own) | ≥ 45° | 52.9° | 51.4°, ff_hot | stability | met |
+| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | | stability | met at tt; every corner from the next run |
+| phase_margin_light, 2 µA (own) | ≥ 45° | 51.6° | 50.0°, ff_hot | stability | met |
+| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 50.5°, 5 µA | stability at ss_hot_low_rc | met |
+| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.87 µA, 6.87 µA | 9.80 µA, ff_hot, 2 mA | quiescent | met |
 | startup_leg (own) | ≤ 5 nA | 0.002 nA | 0.006 nA, ff_hot | bias_startup | met |
+| boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 17.4 nA, ff_hot | boost_rest | met |
+| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.3 nA, ff_hot | boost_rest | met |
+| boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0 mV | 0.001 mV | boost_rest | met |
+| ramp_ripple (own) | ≤ 1 mV | 0.016 mV | 0.017 mV, ss_hot_low_rc | boost_band | met |
+| comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
+| pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
+
+The run ends SIGNOFF OPEN: the model row is the only item that fails, and it stands in
+`signoff/pending` with the parts that are not built yet and the aims that are missed. Three rows
+are met with little to spare, and they are the ones to watch: supply rejection at ss_cold (40.0 dB,
+against an aim of 44 dB), ground current at ff_hot with 2 mA (9.80 µA) and undershoot at ss_hot
+(94.5 mV; one of 30 mismatch samples there reaches 100.08 mV, `runs/load_step_mismatch.md`).
+Each drawn cell's own configuration (`signoff/toula_bias.toml`, `toula_ota.toml`, `toula_pass.toml`,
+`toula_miller.toml`) ends SIGNOFF PASS with DRC and LVS clean.
 
 ### Current budget
 
-`signoff sim signoff/toula.toml budget --corner tt --at iload=...` reads each branch of the whole
-regulator after power-up. Its total is the supply current less the load's, as in `quiescent`.
+`signoff sim signoff/toula.toml budget --corner tt --at iload=... --schematic` reads each branch of
+the whole regulator after power-up, on the schematic netlists, since the device names it probes are
+the schematic's. Its total is the supply current less the load's, as in `quiescent`.
 
 | Branch | No load | 10 µA | 2 mA |
 |---|---|---|---|
 | Bias core, two branches | 0.50 µA | 0.50 µA | 0.50 µA |
 | VBN branch | 0.26 µA | 0.26 µA | 0.26 µA |
-| OTA tail, fixed part | 0.11 µA | 0.11 µA | 0.11 µA |
-| OTA tail, copy of ISENSE | 0.28 µA | 1.98 µA | 2.07 µA |
-| Replica current into ISENSE | 0.29 µA | 2.13 µA | 2.23 µA (clamped) |
-| Clamp reference | 0.27 µA | 0.27 µA | 0.27 µA |
-| Divider and the rest | 1.00 µA | 1.00 µA | 1.00 µA |
-| Total | 2.71 µA | 6.26 µA | 6.43 µA |
+| OTA tail, fixed part | 0.34 µA | 0.33 µA | 0.33 µA |
+| OTA tail, copy of ISENSE | 0.42 µA | 1.85 µA | 1.85 µA |
+| Replica current into ISENSE | 0.22 µA | 1.00 µA | 1.00 µA (clamped) |
+| Clamp reference | 0.12 µA | 0.12 µA | 0.12 µA |
+| Dip comparator, tail and bleed | 0.44 µA | 1.86 µA | 1.86 µA |
+| Divider and the rest | 1.00 µA | 1.00 µA | 0.99 µA |
+| Total | 3.30 µA | 6.92 µA | 6.92 µA |
 
-The replica carries more than a seventh of the pass current because its drain sits near 0.5 V
-while the pass device's sits at 1.2 V, and the short channel gives it a higher current at the higher
-VSD. Its branch is limited by the clamp in series with its drain, so it stops growing at about
-2.2 µA (at a seventh of the pass device it would otherwise reach about 286 µA at 2 mA). The start-up
-leg adds 0.002 nA (`bias_startup`).
+The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA tail and the
+comparator's tail, both 2:1 copies of it, stop growing there. The pull-down itself carries under
+0.3 nA at rest in these runs.
 
-The run ends SIGNOFF OPEN: undershoot and the model row are the two items it fails, and both stand
-in `signoff/pending` with the parts that are not built yet. The whole run takes about 90 s on 8
-cores.
+### Load transient
 
-### Undershoot
+The dip forms in the first half microsecond of the 5 µs edge, while the pass device is still in
+weak inversion. Inside the plain Miller loop no change of Cc or tail current brought it under
+139 mV; the comparator and Cff took it to 76 to 88 mV, and the later mends for margin (R17 and R18
+of the design review) cost a few millivolts back. `doc/notes/undershoot.rst`,
+`doc/notes/comparator_rest.rst` and `doc/notes/replica_tail_loop.rst` keep the attempts.
 
-The 10 µA to 2 mA step with a 5 µs edge dips VOUT by 155 mV at tt and 182 mV at ss_hot (the other
-corners lie between, 144 mV at ss_cold and 161 mV at ff_hot), well over the 80 mV at which the plan
-calls for a gate pull-down. The dip forms in the first 0.4 µs of the edge, while the pass device is
-still in weak inversion. Changing Cc from 1.6 pF to 11 pF moved it by 6 mV, and doubling the OTA tail
-saved only 15 mV at the cost of the phase margin. The pull-down changes the architecture, so it is
-reviewed before it is built; `doc/notes/undershoot.rst` keeps the attempts.
+The comparator only pulls GATE down, so the step back from 2 mA to 10 µA is left to the small-signal
+loop, and VOUT overshoots by 167 mV at tt (`load_step`, printed with no row). With 1 µs edges at
+tt it dips 142 mV and overshoots 246 mV (`load_step_fast`, printed). A step from no load to 10 µA
+and back with 1 µs edges dips 68 mV and overshoots 68 mV at tt (`load_step_light`, printed). These
+three are single `signoff sim` runs at tt on the extracted core. With 30 mismatch samples at ss_hot
+on the extracted core the undershoot spans 90.5 to 100.1 mV (`runs/load_step_mismatch.md`).
 
 ### Crossings of the ranges
 
-`make crossings` runs the block benches and the short regulator benches once, outside CI, at four
-corners that cross the locked ones (`runs/crossings.md`). Every block works there and the output
-holds, but at ss transistors with low R and C, 85 °C and 1.62 V, the loop gain at 5 µA and 10 µA has a
-phase of 180 degrees at DC: the OTA's replica-fed tail forms a local loop above unity there, so the
-stability bench gives no figure. The case is C2 in `doc/design_review.rst` and stands in the
-pending list.
+`make crossings` runs the block benches and the short regulator benches once, outside CI, on the
+schematic at four corners that cross the locked ones (`runs/crossings.md`). Every block works
+there, the output holds, and every figure that has a row would meet it.
 
 ### Stability at tt
 
-`signoff sim signoff/toula.toml stability --corner tt`, loop broken between FB and INP by
-Middlebrook's double injection:
+`signoff sim signoff/toula.toml stability --corner tt --at iload=...` on the extracted core, loop
+broken between FB and INP by Middlebrook's double injection:
 
 | Load | Phase margin | Crossover |
 |---|---|---|
-| 0 | 50.3° | 39 kHz |
-| 10 µA | 58.4° | 200 kHz |
-| 2 mA | 81.5° | 226 kHz |
+| 0 | 52.9° | 53 kHz |
+| 2 µA | 51.6° | 136 kHz |
+| 10 µA | 68.1° | 227 kHz |
+| 2 mA | 95.5° | 253 kHz |
 
 ### Gain from r_o
 
 `signoff sim signoff/toula.toml ota_gain --corner tt` biases the OTA by a DC sweep to GATE at
-VIN - 0.7 V with 1.5 µA in the replica, and reads its open-loop gain into the Miller cell and the
-pass device's gate. The same deck holds a copy with minimum-length devices at the same gm/ID and current.
+VIN - 0.7 V with 0.6 µA in the replica, and reads its open-loop gain into the Miller cell and the
+pass device's gate. The same deck holds a copy with minimum-length devices at the same gm/ID and
+current. These figures are on the extracted OTA.
 
 | OTA | Input pair | Mirror | Gain | GBW |
 |---|---|---|---|---|
-| toula_ota | 20/4 µm lvt | 6/4 µm lvt | 43.3 dB | 312 kHz |
-| minimum-length copy | 0.75/0.15 µm lvt | 0.525/0.35 µm lvt | 19.8 dB | 219 kHz |
+| toula_ota | 20/4 µm lvt | 48/4 µm lvt | 40.0 dB | 199 kHz |
+| minimum-length copy | 0.75/0.15 µm lvt | 0.525/0.35 µm lvt | 19.7 dB | 88 kHz |
 
-Over the corners and both ends of the output swing the long OTA gives 42.1 to 43.7 dB, short of its
-46 dB aim (`doc/notes/ota_gain.rst`) but above the 40 dB that load regulation needs. The short copy's
-GBW is lower because its input pair needs more VGS and leaves its tail with only 38 mV.
+Over the corners and both ends of the output swing the drawn OTA gives 39.0 to 40.5 dB, short of
+its 46 dB aim (`doc/notes/ota_gain.rst`). Load regulation, which needs about 40 dB, is still met.
+The mirror went from 6/4 to 48/4 µm to bring its gm/ID near that of the replica and keep the local
+loop through the replica-fed tail under one (`doc/notes/replica_tail_loop.rst`), and its pole sits
+at 1.6 to 2.0 MHz.
+
+## Layout
+
+The four core cells are drawn by short Magic Tcl scripts under `layout/` that place the kit's
+devices with Magic's own generators and draw their wires. `make layout` builds GDS and .mag under
+`build/layout/`; `make pictures` writes the pictures in `doc/layout/`. Each drawn cell has its own
+sign-off configuration of kind analog (DRC, LVS and one row on the cell), and
+`signoff/toula.toml` runs the whole regulator on their extracted netlists.
+
+| Cell | Area | Matching | Row of its own |
+|---|---|---|---|
+| toula_bias | 1499 µm² | 1:4 pair in common centroid with dummies, resistor string in one row | bias current ratio after start-up |
+| toula_ota | 3957 µm² | input pair as ABBA over BAAB with dummies, mirror interdigitated with dummies | open-loop gain of at least 38 dB |
+| toula_pass | 884 µm² | seven pass units and the replica in one finger row, replica at the end | VSG at 2 mA |
+| toula_miller | 6699 µm² | seven MIM units in one row | capacitance |
+
+The dip comparator, the divider with Cff and the output capacitor are not drawn yet and run from
+their schematics, and the routes between cells are not drawn either: `spice/toula_core.spice`
+keeps estimated loads for them. `tests/faults/bias_layout_diode_open.patch` opens the bias
+mirror's diode in the drawn cell, and the bias cell's LVS must catch it.
 
 ## Running it
 
@@ -158,8 +210,9 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `spice/` | hand-written top level, `toula` and `toula_core` (feedback node split for the stability bench) |
 | `bench/` | ngspice decks, one per bench |
 | `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts |
-| `tools/` | device tables and the sizing report |
-| `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `runs/` | the crossing corners' configuration and their recorded results |
-| `doc/` | design review and notes on each design failure |
+| `layout/` | Magic Tcl scripts, one per drawn cell |
+| `tools/` | device tables, the sizing report and the layout pictures |
+| `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations (the regulator and each drawn cell), the locked limits and the pending list |
+| `runs/` | records of runs made once outside CI: the crossing corners and the load step with mismatch |
+| `doc/` | design review, notes on each design failure, tool notes and the layout pictures |

@@ -3,7 +3,8 @@
 The locked corners pair slow transistors with high R and C and fast ones with low R and C, each at
 one supply. `make crossings` runs the block benches and the short regulator benches once at four
 crossings that they leave out, with `runs/crossings.toml`, on the schematic netlists. It is not
-part of CI. The figures below are from that command at the commit that added this file.
+part of CI. The figures below are from that command on the design with the dip comparator, its bleed, the
+48/4 um OTA mirror and Cc of 11.2 pF. It took 3.6 minutes on one core.
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -15,23 +16,26 @@ part of CI. The figures below are from that command at the commit that added thi
 | Figure | ss_cold_high | ff_hot_low | ss_hot_low_rc | ff_cold_high_rc |
 |---|---|---|---|---|
 | bias_startup start_ratio | 1.000 | 1.000 | 1.000 | 1.000 |
-| bias_startup leg_na | 0.0020 | 0.0054 | 0.0036 | 0.0020 |
-| bias_startup iref_na | 195.8 | 325.2 | 328.2 | 194.4 |
-| ota_clamp isense_max_ua | 1.85 | 2.00 | 1.90 | 1.93 |
-| pass_dc vsg_2m_v | 1.032 | 0.755 | 0.850 | 0.921 |
-| pass_dc leak_ua | 5.5e-6 | 0.0104 | 5.9e-4 | 6.4e-6 |
-| function vout_error_mv | 3.88 | 3.66 | 2.78 | 4.46 |
-| stability pm_deg at 10 uA | 61.8 | 56.2 | no figure | 63.0 |
-| load_step undershoot_mv | 138.9 | 165.7 | 144.8 | 135.2 |
-| load_step settle_us | 0.17 | 0.01 | 0.01 | 0.19 |
-| long_settle drift_mv | | | -0.001 | |
+| bias_startup leg_na | 0.0016 | 0.0051 | 0.0031 | 0.0017 |
+| ota_clamp isense_max_ua | 0.79 | 0.94 | 0.86 | 0.86 |
+| pass_dc vsg_2m_v | 1.066 | 0.809 | 0.882 | 0.990 |
+| pass_dc leak_015_ua | 5.7e-06 | 0.056 | 0.0065 | 1.2e-05 |
+| function vout_error_mv | 7.81 | 8.07 | 6.72 | 9.03 |
+| stability pm_deg at 10 uA | 70.4 | 62.3 | 64.1 | 70.2 |
+| load_step undershoot_mv | 71.8 | 85.2 | 84.6 | 69.4 |
+| load_step fall_overshoot_mv | 149.8 | 164.9 | 161.8 | 148.6 |
+| load_step settle_us | 0.03 | 0.25 | 0.35 | 0.00 |
+| long_settle drift_mv | 0.000 | 0.000 | 0.001 | 0.000 |
+| boost_trip trip_mv | 11.0 | 14.7 | 16.7 | 9.3 |
+| boost_trip react_ns | 54 | 54 | 68 | 45 |
+| boost_rest pull_rest_na | 0.00 | 12.95 | 2.83 | 0.04 |
+| boost_rest ripple_rest_mv | 0.001 | 0.000 | 0.000 | 0.005 |
+| boost_band ramp_ripple_mv | 0.012 | 0.016 | 0.015 | 0.007 |
 
-Every block works at every crossing and the regulator holds its output. Undershoot misses its row
-here as at the locked corners.
+Every block works at every crossing, the output holds and every figure that has a row in
+`signoff/toula.toml` would meet it here. The loop at ss_hot_low_rc, which once read 180 degrees at
+DC below the ISENSE clamp's knee, now has 64 degrees at 10 uA; that corner is part of the sign-off
+configuration (`phase_margin_crossing`, with 30 mismatch samples at 5 and 10 uA).
 
-At ss_hot_low_rc the stability bench prints no figure at 5 uA and 10 uA. The loop gain there is
-about 80 dB at low frequency with a phase of 180 degrees, so the OTA with its replica-fed tail is
-itself unstable once the main loop is broken. At 20 uA and above, where the ISENSE clamp holds the
-tail copy, the loop gain is a normal 64 dB and the margin is 65 degrees or more. The 30 ms transient
-of `long_settle` at 10 uA at this corner held VOUT at 1.2021 V (drift under 0.1 mV), which suggests that the closed loop is stable, but it
-is not proved. The case stands in `signoff/pending` and in the design review as C2.
+The first run of this file, before the dip comparator, had undershoot of 135 to 166 mV here and no
+stability figure at ss_hot_low_rc (design review, C2).
