@@ -40,8 +40,8 @@ holds it off at rest. Cff across the upper divider string speeds the loop's answ
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/toula.toml` on the design as committed,
-the same command that `make test` runs in CI. It took 30 minutes on 8 cores shared with other runs.
+The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
+clone. It took 28 minutes on 8 cores, which two other jobs shared.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
 their extracted layouts; the dip comparator, the divider with Cff and the output capacitor run from
 their schematics, and the routes between cells carry estimated loads. The locked corners are tt
@@ -70,7 +70,7 @@ samples at each corner named.
 | model_undershoot | ≤ 15 % | | | model | not built |
 | dropout_stretch (ss_cold) | ≤ 250 mV | | 78.9 mV, ss_cold | dropout | met (stretch) |
 | phase_margin_no_load (own) | ≥ 45° | 52.9° | 51.4°, ff_hot | stability | met |
-| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | | stability | met at tt; every corner from the next run |
+| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | 49.6°, ff_hot | stability | met |
 | phase_margin_light, 2 µA (own) | ≥ 45° | 51.6° | 50.0°, ff_hot | stability | met |
 | phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 50.5°, 5 µA | stability at ss_hot_low_rc | met |
 | ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.87 µA, 6.87 µA | 9.80 µA, ff_hot, 2 mA | quiescent | met |
