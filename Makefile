@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout pictures tables sizing test pytest signoff crossings clean
+.PHONY: all typical build netlists layout pictures tables sizing model test pytest signoff crossings clean
 
 all: typical
 
@@ -48,6 +48,13 @@ build/gmid/.done: tools/gmid_tables.py tools/kit.py
 
 sizing: tables netlists
 	$(PYTHON) tools/sizing.py
+
+# Verilog-A model of the whole regulator; the model bench compiles its own copy
+model: build/model/toula.osdi
+
+build/model/toula.osdi: model/toula.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 test: pytest signoff
 

@@ -1,0 +1,96 @@
+// TOULA capless LDO, behavioural model of the whole regulator
+
+`include "disciplines.vams"
+
+module toula(VIN, VREF, VOUT, VSS);
+    inout VIN, VREF, VOUT, VSS;
+    electrical VIN, VREF, VOUT, VSS;
+    electrical GATE, FB, LAG;
+
+    // bias cell
+    parameter real ibias = 0.76e-6 from [0:inf);
+
+    // OTA
+    parameter real tail_fixed = 0.33e-6 from [0:inf);
+    parameter real tail_gain = 1.85 from [0:inf);
+    parameter real vlin = 0.06 from (0:inf);
+    parameter real vos = 0.0;
+    parameter real rota = 5e6 from (0:inf);
+    parameter real vsg_bal = 0.5;
+    parameter real cota = 50e-15 from [0:inf);
+
+    // pass device and replica
+    parameter real ispec = 1e-3 from (0:inf);
+    parameter real vth = 0.6;
+    parameter real nvt = 0.035 from (0:inf);
+    parameter real lambda = 0.3 from [0:inf);
+    parameter real vknee = 0.1 from (0:inf);
+    parameter real cgs = 1.5e-12 from [0:inf);
+    parameter real cgd = 0.3e-12 from [0:inf);
+    parameter real replica = 0.143 from [0:inf);
+    parameter real clamp = 1e-6 from (0:inf);
+    parameter real clamp_sharpness = 2 from (0:inf);
+
+    // Miller capacitor, divider, output capacitor
+    parameter real cc = 11.2e-12 from [0:inf);
+    parameter real rtop = 600e3 from (0:inf);
+    parameter real rbot = 600e3 from (0:inf);
+    parameter real cff = 4e-12 from [0:inf);
+    parameter real cout = 50e-12 from [0:inf);
+
+    // dip comparator
+    parameter real pull_max = 20e-6 from [0:inf);
+    parameter real trip = 0.015;
+    parameter real trip_slope = 0.001 from (0:inf);
+    parameter real pull_span = 0.05 from (0:inf);
+    parameter real tau_pull = 100e-9 from (0:inf);
+
+    real vsg, vsd, drive, ipass, ireplica, isense, itail, iota, ramp, ipull;
+
+    analog begin
+        // pass device: square of a softplus, exponential below vth and square law above
+        vsg = V(VIN, GATE);
+        vsd = V(VIN, VOUT);
+        drive = (vsg - vth) / (2 * nvt);
+        if (drive > 40)
+            ipass = ispec * drive * drive;
+        else
+            ipass = ispec * pow(ln(1 + exp(drive)), 2);
+        ipass = ipass * (1 + lambda * vsd) * tanh(vsd / vknee);
+        I(VIN, VOUT) <+ ipass;
+        I(GATE, VIN) <+ cgs * ddt(V(GATE, VIN));
+        I(GATE, VOUT) <+ cgd * ddt(V(GATE, VOUT));
+
+        // replica, clamped into the OTA
+        ireplica = replica * max(ipass, 0);
+        isense = ireplica / pow(1 + pow(ireplica / clamp, clamp_sharpness), 1 / clamp_sharpness);
+        I(VIN, VSS) <+ isense;
+
+        // OTA: tanh-limited transconductor with its tail
+        itail = tail_fixed + tail_gain * isense;
+        iota = itail * tanh((V(FB, VREF) - vos) / vlin) + (vsg - vsg_bal) / rota;
+        I(VIN, GATE) <+ iota;
+        I(GATE, VIN) <+ cota * ddt(V(GATE, VIN));
+        I(VIN, VSS) <+ itail + ibias;
+
+        // Miller capacitor
+        I(GATE, VOUT) <+ cc * ddt(V(GATE, VOUT));
+
+        // divider with Cff across the upper string, output capacitor
+        I(VOUT, FB) <+ V(VOUT, FB) / rtop + cff * ddt(V(VOUT, FB));
+        I(FB, VSS) <+ V(FB, VSS) / rbot;
+        I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));
+
+        // dip comparator: VREF - FB behind a first-order lag, 1 S against tau_pull farads, then a
+        // ramp from the trip point with an exponential foot, bent over to pull_max
+        I(LAG, VSS) <+ V(LAG, VSS) - V(VREF, FB);
+        I(LAG, VSS) <+ tau_pull * ddt(V(LAG, VSS));
+        ramp = (V(LAG, VSS) - trip) / trip_slope;
+        if (ramp < 40)
+            ramp = ln(1 + exp(ramp));
+        ipull = pull_max * tanh(trip_slope * ramp / pull_span);
+
+        // Hold the pull-down off as GATE nears VSS, so that it cannot drive GATE below ground at power-up.
+        I(GATE, VSS) <+ ipull * tanh(max(V(GATE, VSS), 0) / 0.05);
+    end
+endmodule

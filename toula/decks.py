@@ -1,0 +1,246 @@
+"""Characterisation decks of the blocks, the model's load step and the transistors' load step."""
+
+# Every deck writes its tables with wrdata and its single figures as "name = value" lines, and
+# prints "done = 1" last, so that a run that stopped early is told from one that finished.
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+TABLE_SETTINGS = """set wr_singlescale
+set wr_vecnames
+"""
+
+HEADER = """{title}
+.include {header}
+.include {netlist}
+"""
+
+# pass device alone, VOUT held at the regulated level
+PASS = HEADER + """
+vsupply vin 0 {{vdd}}
+vsg vin gate dc 0 ac 1
+vout_hold vout 0 1.2
+visense isense 0 0.6
+xpass vin gate vout isense toula_pass
+
+.control
+save v(vin) v(gate) i(vout_hold) i(vsg) i(visense)
+""" + TABLE_SETTINGS + """
+* gate sweep
+dc vsg 0 1.2 0.004
+let ipass = i(vout_hold)
+let vsg_axis = v(vin) - v(gate)
+wrdata pass_vsg.txt ipass
+meas dc vsg_light find vsg_axis when ipass=10u
+meas dc vsg_heavy find vsg_axis when ipass=2m
+echo "vsg_light = $&vsg_light"
+echo "vsg_heavy = $&vsg_heavy"
+set vsg_light_value = "$&vsg_light"
+set vsg_heavy_value = "$&vsg_heavy"
+
+* drain sweeps and gate capacitance at both ends of the load range
+alter vsg dc = $vsg_heavy_value
+dc vout_hold 0 {vdd} 0.01
+let ipass = i(vout_hold)
+wrdata pass_vsd_heavy.txt ipass
+op
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let cgate = abs(imag(i(vsg))) / omega
+let cgd = abs(imag(i(vout_hold))) / omega
+echo "cgate_heavy = $&cgate"
+echo "cgd_heavy = $&cgd"
+
+alter vsg dc = $vsg_light_value
+dc vout_hold 0 {vdd} 0.01
+let ipass = i(vout_hold)
+wrdata pass_vsd_light.txt ipass
+op
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let cgate = abs(imag(i(vsg))) / omega
+let cgd = abs(imag(i(vout_hold))) / omega
+echo "cgate_light = $&cgate"
+echo "cgd_light = $&cgd"
+echo "done = 1"
+.endc
+.end
+"""
+
+# OTA with its bias cell, its ISENSE fed by the pass device's replica; the OTA output is held
+# by vhold apart from the pass gate, so its current is read there
+OTA = HEADER + """
+vsupply vin 0 {{vdd}}
+xbias vin 0 vbn toula_bias
+
+vsg vin gate dc 0
+vout_hold vout 0 1.2
+xpass vin gate vout replica toula_pass
+vreplica replica isense 0
+
+vinp inp 0 0.7
+vinn inn 0 0.5
+vhold vin out dc {vsg_light} ac 1
+xota vin 0 vbn isense inp inn out sense toula_ota
+
+.control
+save i(vout_hold) i(vreplica) i(vhold) v(vbn)
+""" + TABLE_SETTINGS + """
+* tail against the replica current, the whole tail steered to the output
+dc vsg 0 1.1 0.002
+let ipass = i(vout_hold)
+let isense = i(vreplica)
+let tail = -i(vhold)
+let vbn = v(vbn)
+wrdata ota_tail.txt ipass isense tail vbn
+alter vsg dc = {vsg_light}
+
+* transconductance and its limit at the 10 uA operating point
+alter vinn dc = 0.6
+dc vinp 0.45 0.75 0.0005
+let iout = -i(vhold)
+wrdata ota_gm.txt iout
+
+* output conductance about the balance point
+alter vinp dc = 0.6
+dc vhold {vsg_low} {vsg_high} 0.002
+let iout = -i(vhold)
+wrdata ota_rout.txt iout
+
+* output capacitance
+op
+let vbn_op = v(vbn)
+echo "vbn = $&vbn_op"
+ac lin 1 100k 100k
+let cota = abs(imag(i(vhold))) / (2 * pi * frequency)
+echo "cota = $&cota"
+echo "done = 1"
+.endc
+.end
+"""
+
+# dip comparator with the bias cell and the OTA, so that SENSE carries the clamped replica
+# current at 10 uA of load; its GATE is held at the 10 uA level through an ammeter
+COMPARATOR = HEADER + """
+vsupply vin 0 {{vdd}}
+xbias vin 0 vbn toula_bias
+
+vsg vin gate dc {vsg_light}
+vout_hold vout 0 1.2
+xpass vin gate vout isense toula_pass
+vref vref 0 0.6
+vhold vin out dc {vsg_light}
+xota vin 0 vbn isense vref vref out sense toula_ota
+
+vfb fb 0 dc 0.6 pwl(0 0.6 2u 0.6 2.005u {fb_step} 20u {fb_step})
+vpull vin pull dc {vsg_light}
+xboost vin 0 vbn sense fb vref pull toula_boost
+
+.control
+save i(vpull) v(vbn) v(fb)
+""" + TABLE_SETTINGS + """
+* static curve, FB swept from 40 mV above VREF to 200 mV below
+dc vfb 0.64 0.4 -0.0005
+let pull = i(vpull)
+let vbn = v(vbn)
+wrdata comparator_dc.txt pull vbn
+
+* reaction to a step of FB below VREF
+tran 2n 8u
+linearize
+let pull = i(vpull)
+let fb = v(fb)
+wrdata comparator_step.txt pull fb
+echo "done = 1"
+.endc
+.end
+"""
+
+# divider, Miller and output capacitors, and the bias cell's supply current after power-up
+PASSIVE = HEADER + """
+* divider on its own, then with FB held for Cff
+vtop top 0 dc 1.2
+xdivider top fb 0 toula_divider
+vtop_ac top_ac 0 dc 1.2 ac 1
+vfb_hold fb_ac 0 0.6
+xdivider_ac top_ac fb_ac 0 toula_divider
+
+* Miller capacitor between a GATE and a VOUT level, output capacitor at VOUT
+vgate miller_gate 0 dc {{vdd - 0.5}} ac 1
+vmiller_out miller_out 0 1.2
+xmiller miller_gate miller_out toula_miller
+vcout cout_top 0 dc 1.2 ac 1
+xcout cout_top 0 toula_cout
+
+* bias cell, powered up from zero
+vbias_supply bias_vin 0 pwl(0 0 10u {{vdd}})
+xbias bias_vin 0 vbn toula_bias
+
+.control
+save i(vtop) v(fb) i(vfb_hold) i(vmiller_out) i(vcout) i(vbias_supply) v(vbn)
+op
+let fb_op = v(fb)
+let divider_current = -i(vtop)
+echo "fb_divider = $&fb_op"
+echo "divider_current = $&divider_current"
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let cff = abs(imag(i(vfb_hold))) / omega
+let cc = abs(imag(i(vmiller_out))) / omega
+let cout = abs(imag(i(vcout))) / omega
+echo "cff = $&cff"
+echo "cc = $&cc"
+echo "cout = $&cout"
+tran 0.1u 60u
+meas tran ibias avg i(vbias_supply) from=50u to=60u
+meas tran vbn avg v(vbn) from=50u to=60u
+let ibias_up = -ibias
+echo "ibias = $&ibias_up"
+echo "vbn = $&vbn"
+echo "done = 1"
+.endc
+.end
+"""
+
+# the transistors' load step: bench/load_step.sp with the corner's header and netlist
+TRANSISTOR_STEP = HEADER + """.param edge=5u
+.param light=10u heavy=2m
+.include {root}/bench/load_step.inc
+.end
+"""
+
+# the model's load step, with the stimulus of bench/load_step.inc
+MODEL_STEP = """{title}
+.param vdd={vdd}
+.param edge=5u
+.param light=10u heavy=2m
+
+.model toula_fit toula
+{parameters}
+
+ndut vin vref vout 0 toula_fit
+
+vsupply supply 0 pwl(0 0 10u {{vdd}})
+rsupply supply vin 1
+vrefsrc refsrc 0 pwl(0 0 10u 0.6)
+rref refsrc vref 20k
+
+iload vout 0 pwl(0 0 20u 0 25u {{light}} 100u {{light}} {{100u + edge}} {{heavy}} 150u {{heavy}} {{150u + edge}} {{light}})
+vedge edge 0 {{edge}}
+
+.control
+pre_osdi {osdi}
+save v(vout) v(edge)
+tran 10n 200u
+let vout = v(vout)
+let edge = v(edge)
+linearize vout edge
+""" + TABLE_SETTINGS + """wrdata load_step.txt vout edge
+echo "done = 1"
+.endc
+.end
+"""

@@ -1,0 +1,221 @@
+"""Model bench: block runs, fitted Verilog-A model and the transistors' load step at one corner."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import decks
+from .fit import (clamped, fit_clamp, fit_comparator, fit_lag, fit_ota, fit_pass_drain, fit_pass_gate, fit_tail,
+                  pass_drain_factor, read_figures)
+from .measure import MeasureError, undershoot
+from .post import FALL_START, RISE_START, STEP_NAMES
+from .waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "toula.va"
+RUN_TIMEOUT_S = 900
+LIGHT_LOAD = 10e-6
+
+# comparator step, below VREF
+FB_STEP_V = 0.03
+FB_STEP_START = 2.0025e-6
+
+# Model parameters in the order of model/toula.va; each is printed as a figure.
+PARAMETERS = ("ibias", "tail_fixed", "tail_gain", "vlin", "vos", "rota", "vsg_bal", "cota",
+              "ispec", "vth", "nvt", "lambda", "vknee", "cgs", "cgd", "replica", "clamp", "clamp_sharpness",
+              "cc", "rtop", "rbot", "cff", "cout",
+              "pull_max", "trip", "trip_slope", "pull_span", "tau_pull")
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or left no result."""
+
+
+def corner():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ["SIGNOFF_CORNER"]}
+
+
+def compile_model(folder):
+    osdi = folder / "toula.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed on {SOURCE} (exit {result.returncode}), see {folder / 'openvaf.log'}")
+    return osdi
+
+
+def start(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log
+
+
+def finish(folder, run):
+    name, process, log = run
+    try:
+        code = process.wait(timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise BenchError(f"{name}.sp ran past {RUN_TIMEOUT_S} s") from None
+    finally:
+        log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if code != 0 or errors:
+        raise BenchError(f"{name}.sp failed (exit {code}): {errors[0] if errors else 'see its log'}")
+    return folder / f"{name}.log"
+
+
+def simulate(folder, name, text):
+    return finish(folder, start(folder, name, text))
+
+
+def deck_text(template, site, title, **values):
+    return template.format(title=title, header=site["header"], netlist=site["netlist"], vdd=site["vdd"],
+                           root=ROOT, **values)
+
+
+def characterise(site):
+    folder, vdd = site["folder"], site["vdd"]
+    parameters, residuals = {}, {}
+
+    # pass device
+    log = simulate(folder, "pass", deck_text(decks.PASS, site, "TOULA model: pass device"))
+    figures = read_figures(log, ("vsg_light", "vsg_heavy", "cgate_light", "cgate_heavy", "cgd_light", "cgd_heavy"))
+    vsd_reference = vdd - 1.2
+    drain = []
+    for load in ("heavy", "light"):
+        table = read_wrdata(folder / f"pass_vsd_{load}.txt", ("ipass",))
+        drain.append((vdd - table["x"], table["ipass"]))
+    fitted, residuals["pass_drain"] = fit_pass_drain(drain, vsd_reference)
+    parameters.update(fitted)
+    table = read_wrdata(folder / "pass_vsg.txt", ("ipass",))
+    factor = float(pass_drain_factor(vsd_reference, parameters["lambda"], parameters["vknee"]))
+    fitted, residuals["pass_gate"] = fit_pass_gate(table["x"], table["ipass"] / factor)
+    parameters.update(fitted)
+    cgate = (figures["cgate_light"] + figures["cgate_heavy"]) / 2
+    parameters["cgd"] = (figures["cgd_light"] + figures["cgd_heavy"]) / 2
+    parameters["cgs"] = cgate - parameters["cgd"]
+    vsg_light = figures["vsg_light"]
+
+    # OTA, replica clamp and tail
+    log = simulate(folder, "ota", deck_text(decks.OTA, site, "TOULA model: OTA, tail and replica",
+                                            vsg_light=vsg_light, vsg_low=vsg_light - 0.2, vsg_high=vsg_light + 0.2))
+    figures = read_figures(log, ("vbn", "cota"))
+    check_vbn(figures["vbn"], "OTA run")
+    table = read_wrdata(folder / "ota_tail.txt", ("ipass", "isense", "tail", "vbn"))
+    check_vbn(float(np.min(table["vbn"])), "tail sweep")
+    fitted, residuals["clamp"] = fit_clamp(table["ipass"], table["isense"])
+    parameters.update(fitted)
+    fitted, residuals["tail"] = fit_tail(table["isense"], table["tail"])
+    parameters.update(fitted)
+    gm_table = read_wrdata(folder / "ota_gm.txt", ("iout",))
+    rout_table = read_wrdata(folder / "ota_rout.txt", ("iout",))
+    isense_light = clamped(parameters["replica"] * LIGHT_LOAD, parameters["clamp"], parameters["clamp_sharpness"])
+    tail_light = parameters["tail_fixed"] + parameters["tail_gain"] * isense_light
+    fitted, residuals["ota"] = fit_ota(gm_table["x"] - 0.6, gm_table["iout"], rout_table["x"], rout_table["iout"],
+                                       tail_light, vsg_light)
+    parameters.update(fitted)
+    parameters["vsg_bal"] = vsg_light
+    parameters["cota"] = figures["cota"]
+
+    # dip comparator
+    log = simulate(folder, "comparator", deck_text(decks.COMPARATOR, site, "TOULA model: dip comparator",
+                                                   vsg_light=vsg_light, fb_step=0.6 - FB_STEP_V))
+    read_figures(log, ())
+    table = read_wrdata(folder / "comparator_dc.txt", ("pull", "vbn"))
+    check_vbn(float(np.min(table["vbn"])), "comparator sweep")
+    fitted, residuals["comparator"] = fit_comparator(0.6 - table["x"], table["pull"])
+    parameters.update(fitted)
+    table = read_wrdata(folder / "comparator_step.txt", ("pull", "fb"))
+    static = {name: parameters[name] for name in ("pull_max", "trip", "trip_slope", "pull_span")}
+    fitted, residuals["lag"] = fit_lag(table["x"], table["pull"], FB_STEP_START, 0.0, FB_STEP_V, static)
+    parameters.update(fitted)
+
+    # divider, capacitors and bias
+    log = simulate(folder, "passive", deck_text(decks.PASSIVE, site, "TOULA model: divider, capacitors, bias"))
+    figures = read_figures(log, ("fb_divider", "divider_current", "cff", "cc", "cout", "ibias", "vbn"))
+    check_vbn(figures["vbn"], "bias run")
+    if not (0.5 < figures["fb_divider"] < 0.7 and figures["divider_current"] > 0):
+        raise BenchError(f"divider at a false point: FB {figures['fb_divider']:.4g} V")
+    parameters["rtop"] = (1.2 - figures["fb_divider"]) / figures["divider_current"]
+    parameters["rbot"] = figures["fb_divider"] / figures["divider_current"]
+    for name in ("cff", "cc", "cout", "ibias"):
+        parameters[name] = figures[name]
+    return parameters, residuals
+
+
+def check_vbn(level, where):
+    if not 0.3 < level < 0.8:
+        raise BenchError(f"{where}: VBN at {level:.3f} V, so the bias cell is not at its operating point")
+
+
+def model_card(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return "\n".join(f"+ {name}={parameters[name]:.9g}" for name in PARAMETERS)
+
+
+def step_undershoot(folder, table):
+    data = read_wrdata(folder / table, STEP_NAMES)
+    edge = float(np.median(data["edge"]))
+    return undershoot(data["x"], data["vout"], RISE_START, RISE_START + edge, FALL_START)
+
+
+def main():
+    began = time.monotonic()
+    try:
+        site = corner()
+        folder = site["folder"]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(decks.SPICEINIT)
+        for stale in folder.glob("*.txt"):
+            stale.unlink()
+        osdi = compile_model(folder)
+
+        # the transistors' step runs beside the block runs
+        transistors = start(folder, "transistor_step",
+                            deck_text(decks.TRANSISTOR_STEP, site, "TOULA load step, transistors"))
+        try:
+            parameters, residuals = characterise(site)
+        finally:
+            finish(folder, transistors)
+        transistor_dip = step_undershoot(folder, "load_step.txt")
+        (folder / "load_step.txt").rename(folder / "transistor_step.txt")
+
+        model_deck = decks.MODEL_STEP.format(title="TOULA load step, model", vdd=site["vdd"],
+                                             parameters=model_card(parameters), osdi=osdi)
+        log = simulate(folder, "model_step", model_deck)
+        read_figures(log, ())
+        model_dip = step_undershoot(folder, "load_step.txt")
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"undershoot_error_pct = {abs(model_dip - transistor_dip) / transistor_dip * 100:.6g}")
+    print(f"model_undershoot_mv = {model_dip * 1e3:.6g}")
+    print(f"undershoot_mv = {transistor_dip * 1e3:.6g}")
+    for name in PARAMETERS:
+        print(f"{name} = {parameters[name]:.6g}")
+    for name, value in residuals.items():
+        print(f"fit_rms_{name} = {value:.4g}")
+    print(f"run_s = {time.monotonic() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
