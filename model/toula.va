@@ -5,7 +5,9 @@
 module toula(VIN, VREF, VOUT, VSS);
     inout VIN, VREF, VOUT, VSS;
     electrical VIN, VREF, VOUT, VSS;
-    electrical GATE, FB, LAG;
+
+    // Internal nodes are in lower case, because ngspice looks up v(ndut#gate) in lower case.
+    electrical gate, fb, lag;
 
     // bias cell
     parameter real ibias = 0.76e-6 from [0:inf);
@@ -37,19 +39,22 @@ module toula(VIN, VREF, VOUT, VSS);
     parameter real rbot = 600e3 from (0:inf);
     parameter real cff = 4e-12 from [0:inf);
     parameter real cout = 50e-12 from [0:inf);
+    parameter real cfb = 0.5e-12 from [0:inf);
+    parameter real cvout = 0.5e-12 from [0:inf);
 
     // dip comparator
     parameter real pull_max = 20e-6 from [0:inf);
     parameter real trip = 0.015;
     parameter real trip_slope = 0.001 from (0:inf);
-    parameter real pull_span = 0.05 from (0:inf);
+    parameter real pull_span = 0.06 from (0:inf);
+    parameter real pull_exponent = 1.2 from (0:inf);
     parameter real tau_pull = 100e-9 from (0:inf);
 
     real vsg, vsd, drive, ipass, ireplica, isense, itail, iota, ramp, ipull;
 
     analog begin
         // pass device: square of a softplus, exponential below vth and square law above
-        vsg = V(VIN, GATE);
+        vsg = V(VIN, gate);
         vsd = V(VIN, VOUT);
         drive = (vsg - vth) / (2 * nvt);
         if (drive > 40)
@@ -58,8 +63,8 @@ module toula(VIN, VREF, VOUT, VSS);
             ipass = ispec * pow(ln(1 + exp(drive)), 2);
         ipass = ipass * (1 + lambda * vsd) * tanh(vsd / vknee);
         I(VIN, VOUT) <+ ipass;
-        I(GATE, VIN) <+ cgs * ddt(V(GATE, VIN));
-        I(GATE, VOUT) <+ cgd * ddt(V(GATE, VOUT));
+        I(gate, VIN) <+ cgs * ddt(V(gate, VIN));
+        I(gate, VOUT) <+ cgd * ddt(V(gate, VOUT));
 
         // replica, clamped into the OTA
         ireplica = replica * max(ipass, 0);
@@ -68,29 +73,30 @@ module toula(VIN, VREF, VOUT, VSS);
 
         // OTA: tanh-limited transconductor with its tail
         itail = tail_fixed + tail_gain * isense;
-        iota = itail * tanh((V(FB, VREF) - vos) / vlin) + (vsg - vsg_bal) / rota;
-        I(VIN, GATE) <+ iota;
-        I(GATE, VIN) <+ cota * ddt(V(GATE, VIN));
+        iota = itail * tanh((V(fb, VREF) - vos) / vlin) + (vsg - vsg_bal) / rota;
+        I(VIN, gate) <+ iota;
+        I(gate, VIN) <+ cota * ddt(V(gate, VIN));
         I(VIN, VSS) <+ itail + ibias;
 
         // Miller capacitor
-        I(GATE, VOUT) <+ cc * ddt(V(GATE, VOUT));
+        I(gate, VOUT) <+ cc * ddt(V(gate, VOUT));
 
-        // divider with Cff across the upper string, output capacitor
-        I(VOUT, FB) <+ V(VOUT, FB) / rtop + cff * ddt(V(VOUT, FB));
-        I(FB, VSS) <+ V(FB, VSS) / rbot;
-        I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));
+        // divider with Cff across the upper string, output capacitor, and what the blocks add to
+        // ground at FB (divider, OTA and comparator inputs) and at VOUT (plates and pass drain)
+        I(VOUT, fb) <+ V(VOUT, fb) / rtop + cff * ddt(V(VOUT, fb));
+        I(fb, VSS) <+ V(fb, VSS) / rbot + cfb * ddt(V(fb, VSS));
+        I(VOUT, VSS) <+ (cout + cvout) * ddt(V(VOUT, VSS));
 
         // dip comparator: VREF - FB behind a first-order lag, 1 S against tau_pull farads, then a
-        // ramp from the trip point with an exponential foot, bent over to pull_max
-        I(LAG, VSS) <+ V(LAG, VSS) - V(VREF, FB);
-        I(LAG, VSS) <+ tau_pull * ddt(V(LAG, VSS));
-        ramp = (V(LAG, VSS) - trip) / trip_slope;
+        // ramp from the trip point with an exponential foot, raised to a power and bent over to pull_max
+        I(lag, VSS) <+ V(lag, VSS) - V(VREF, fb);
+        I(lag, VSS) <+ tau_pull * ddt(V(lag, VSS));
+        ramp = (V(lag, VSS) - trip) / trip_slope;
         if (ramp < 40)
             ramp = ln(1 + exp(ramp));
-        ipull = pull_max * tanh(trip_slope * ramp / pull_span);
+        ipull = pull_max * tanh(pow(trip_slope * ramp / pull_span, pull_exponent));
 
         // Hold the pull-down off as GATE nears VSS, so that it cannot drive GATE below ground at power-up.
-        I(GATE, VSS) <+ ipull * tanh(max(V(GATE, VSS), 0) / 0.05);
+        I(gate, VSS) <+ ipull * tanh(max(V(gate, VSS), 0) / 0.05);
     end
 endmodule

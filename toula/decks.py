@@ -23,7 +23,7 @@ HEADER = """{title}
 PASS = HEADER + """
 vsupply vin 0 {{vdd}}
 vsg vin gate dc 0 ac 1
-vout_hold vout 0 1.2
+vout_hold vout 0 dc 1.2 ac 0
 visense isense 0 0.6
 xpass vin gate vout isense toula_pass
 
@@ -54,6 +54,13 @@ let cgate = abs(imag(i(vsg))) / omega
 let cgd = abs(imag(i(vout_hold))) / omega
 echo "cgate_heavy = $&cgate"
 echo "cgd_heavy = $&cgd"
+alter @vsg[acmag] = 0
+alter @vout_hold[acmag] = 1
+ac lin 1 100k 100k
+let cdrain = abs(imag(i(vout_hold))) / (2 * pi * frequency)
+echo "cdrain_heavy = $&cdrain"
+alter @vsg[acmag] = 1
+alter @vout_hold[acmag] = 0
 
 alter vsg dc = $vsg_light_value
 dc vout_hold 0 {vdd} 0.01
@@ -66,6 +73,13 @@ let cgate = abs(imag(i(vsg))) / omega
 let cgd = abs(imag(i(vout_hold))) / omega
 echo "cgate_light = $&cgate"
 echo "cgd_light = $&cgd"
+alter @vsg[acmag] = 0
+alter @vout_hold[acmag] = 1
+ac lin 1 100k 100k
+let cdrain = abs(imag(i(vout_hold))) / (2 * pi * frequency)
+echo "cdrain_light = $&cdrain"
+alter @vsg[acmag] = 1
+alter @vout_hold[acmag] = 0
 echo "done = 1"
 .endc
 .end
@@ -82,13 +96,13 @@ vout_hold vout 0 1.2
 xpass vin gate vout replica toula_pass
 vreplica replica isense 0
 
-vinp inp 0 0.7
+vinp inp 0 dc 0.7 ac 0
 vinn inn 0 0.5
 vhold vin out dc {vsg_light} ac 1
 xota vin 0 vbn isense inp inn out sense toula_ota
 
 .control
-save i(vout_hold) i(vreplica) i(vhold) v(vbn)
+save i(vout_hold) i(vreplica) i(vhold) i(vinp) v(vbn)
 """ + TABLE_SETTINGS + """
 * tail against the replica current, the whole tail steered to the output
 dc vsg 0 1.1 0.002
@@ -111,13 +125,18 @@ dc vhold {vsg_low} {vsg_high} 0.002
 let iout = -i(vhold)
 wrdata ota_rout.txt iout
 
-* output capacitance
+* output and input capacitances
 op
 let vbn_op = v(vbn)
 echo "vbn = $&vbn_op"
 ac lin 1 100k 100k
 let cota = abs(imag(i(vhold))) / (2 * pi * frequency)
 echo "cota = $&cota"
+alter @vhold[acmag] = 0
+alter @vinp[acmag] = 1
+ac lin 1 100k 100k
+let cin = abs(imag(i(vinp))) / (2 * pi * frequency)
+echo "cin_ota = $&cin"
 echo "done = 1"
 .endc
 .end
@@ -136,25 +155,36 @@ vref vref 0 0.6
 vhold vin out dc {vsg_light}
 xota vin 0 vbn isense vref vref out sense toula_ota
 
-vfb fb 0 dc 0.6 pwl(0 0.6 2u 0.6 2.005u {fb_step} 20u {fb_step})
+vfb fb 0 dc 0.6 ac 1 pwl(0 0.6 2u 0.6 2.005u {fb_step} 20u {fb_step})
 vpull vin pull dc {vsg_light}
 xboost vin 0 vbn sense fb vref pull toula_boost
 
+* a second comparator for the larger step; it rests at VREF during the sweep
+vfb_large fb_large 0 dc 0.6 pwl(0 0.6 2u 0.6 2.005u {fb_large_step} 20u {fb_large_step})
+vpull_large vin pull_large dc {vsg_light}
+xboost_large vin 0 vbn sense fb_large vref pull_large toula_boost
+
 .control
-save i(vpull) v(vbn) v(fb)
+save i(vpull) i(vpull_large) i(vfb) v(vbn)
 """ + TABLE_SETTINGS + """
 * static curve, FB swept from 40 mV above VREF to 200 mV below
-dc vfb 0.64 0.4 -0.0005
+dc vfb 0.64 0.4 -0.00025
 let pull = i(vpull)
 let vbn = v(vbn)
 wrdata comparator_dc.txt pull vbn
 
-* reaction to a step of FB below VREF
+* input capacitance at rest
+op
+ac lin 1 100k 100k
+let cin = abs(imag(i(vfb))) / (2 * pi * frequency)
+echo "cin_comparator = $&cin"
+
+* reaction to two steps of FB below VREF
 tran 2n 8u
 linearize
 let pull = i(vpull)
-let fb = v(fb)
-wrdata comparator_step.txt pull fb
+let pull_large = i(vpull_large)
+wrdata comparator_step.txt pull pull_large
 echo "done = 1"
 .endc
 .end
@@ -162,17 +192,25 @@ echo "done = 1"
 
 # divider, Miller and output capacitors, and the bias cell's supply current after power-up
 PASSIVE = HEADER + """
-* divider on its own, then with FB held for Cff
+* divider on its own, then driven from VOUT with FB held, then driven from FB with VOUT held
 vtop top 0 dc 1.2
 xdivider top fb 0 toula_divider
 vtop_ac top_ac 0 dc 1.2 ac 1
 vfb_hold fb_ac 0 0.6
 xdivider_ac top_ac fb_ac 0 toula_divider
+vtop_hold top_fb 0 1.2
+vfb_ac fb_driven 0 dc 0.6 ac 1
+xdivider_fb top_fb fb_driven 0 toula_divider
 
-* Miller capacitor between a GATE and a VOUT level, output capacitor at VOUT
+* Miller capacitor between a GATE and a VOUT level, driven from either side
 vgate miller_gate 0 dc {{vdd - 0.5}} ac 1
 vmiller_out miller_out 0 1.2
 xmiller miller_gate miller_out toula_miller
+vgate_hold miller_gate_held 0 {{vdd - 0.5}}
+vmiller_ac miller_driven 0 dc 1.2 ac 1
+xmiller_out miller_gate_held miller_driven toula_miller
+
+* output capacitor at VOUT
 vcout cout_top 0 dc 1.2 ac 1
 xcout cout_top 0 toula_cout
 
@@ -181,7 +219,7 @@ vbias_supply bias_vin 0 pwl(0 0 10u {{vdd}})
 xbias bias_vin 0 vbn toula_bias
 
 .control
-save i(vtop) v(fb) i(vfb_hold) i(vmiller_out) i(vcout) i(vbias_supply) v(vbn)
+save i(vtop) v(fb) i(vfb_hold) i(vtop_ac) i(vfb_ac) i(vmiller_out) i(vmiller_ac) i(vcout) i(vbias_supply) v(vbn)
 op
 let fb_op = v(fb)
 let divider_current = -i(vtop)
@@ -192,9 +230,15 @@ let omega = 2 * pi * frequency
 let cff = abs(imag(i(vfb_hold))) / omega
 let cc = abs(imag(i(vmiller_out))) / omega
 let cout = abs(imag(i(vcout))) / omega
+let cdivider_top = abs(imag(i(vtop_ac))) / omega
+let cdivider_fb = abs(imag(i(vfb_ac))) / omega
+let cmiller_out = abs(imag(i(vmiller_ac))) / omega
 echo "cff = $&cff"
 echo "cc = $&cc"
 echo "cout = $&cout"
+echo "cdivider_top = $&cdivider_top"
+echo "cdivider_fb = $&cdivider_fb"
+echo "cmiller_out = $&cmiller_out"
 tran 0.1u 60u
 meas tran ibias avg i(vbias_supply) from=50u to=60u
 meas tran vbn avg v(vbn) from=50u to=60u

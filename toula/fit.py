@@ -185,34 +185,41 @@ def fit_ota(vd, iout_input, vsg, iout_output, amplitude, vsg_bal, span=0.15):
 
 # dip comparator
 
-def pull_current(overdrive, pull_max, trip, trip_slope, pull_span):
-    """A ramp from the trip point with an exponential foot of width trip_slope, bent over to pull_max."""
+def pull_current(overdrive, pull_max, trip, trip_slope, pull_span, pull_exponent):
+    """A ramp from the trip point with an exponential foot of width trip_slope, raised to
+    pull_exponent and bent over to pull_max."""
     ramp = trip_slope * softplus((np.asarray(overdrive, float) - trip) / trip_slope)
-    return pull_max * np.tanh(ramp / pull_span)
+    return pull_max * np.tanh((ramp / pull_span) ** pull_exponent)
 
 
-def fit_comparator(overdrive, pull, floor=1e-9):
-    """pull_max, trip, trip_slope and pull_span from the static pull-down current against VREF - FB.
+COMPARATOR_NAMES = ("pull_max", "trip", "trip_slope", "pull_span", "pull_exponent")
 
-    The residual is logarithmic above floor, so that the foot and the top weigh alike.
+
+def fit_comparator(overdrive, pull, share=0.002):
+    """pull_max, trip, trip_slope, pull_span and pull_exponent from the static pull-down current
+    against VREF - FB.
+
+    The residual is logarithmic above a floor of share times the largest current, so that the foot
+    and the top weigh alike. The rest current under the floor, a few nanoamps at ff_hot, is left out.
     """
     overdrive, pull = _rising(overdrive, pull)
+    top = float(pull.max())
+    if not top > 1e-7:
+        raise FitError(f"the comparator pulls at most {top:.3g} A")
+    floor = share * top
     keep = pull > floor
     if keep.sum() < 10:
         raise FitError("the comparator hardly pulls over its sweep")
-    top = float(pull.max())
-    if not top > 100 * floor:
-        raise FitError(f"the comparator pulls at most {top:.3g} A")
     foot = float(np.interp(top / 20, pull, overdrive))
-    start = [top, foot, 0.001, 0.05]
+    start = [top, foot, 0.001, 0.05, 1.0]
 
     def residual(p):
         return np.log((pull_current(overdrive[keep], *p) + floor) / (pull[keep] + floor))
 
-    result = least_squares(residual, start, bounds=([top / 2, -0.05, 1e-4, 1e-3], [top * 3, 0.2, 0.02, 1]),
-                           x_scale=[top, 0.01, 0.001, 0.05])
-    rms = _check(result, "comparator", 0.3)
-    return dict(zip(("pull_max", "trip", "trip_slope", "pull_span"), result.x)), rms
+    result = least_squares(residual, start, bounds=([top / 2, -0.05, 1e-4, 1e-3, 0.5], [top * 3, 0.2, 0.02, 1, 4]),
+                           x_scale=[top, 0.01, 0.001, 0.05, 1])
+    rms = _check(result, "comparator", 0.1)
+    return dict(zip(COMPARATOR_NAMES, result.x)), rms
 
 
 def lagged_pull(time, start, before, after, tau, static):
@@ -223,24 +230,31 @@ def lagged_pull(time, start, before, after, tau, static):
     return pull_current(overdrive, **static)
 
 
-def fit_lag(time, pull, start, before, after, static):
-    """tau_pull from the pull-down current's answer to a step of the overdrive."""
-    time, pull = np.asarray(time, float), np.asarray(pull, float)
-    final = float(np.mean(pull[time > time[-1] - 0.5e-6]))
-    if not final > 0:
-        raise FitError("the comparator does not pull after the step")
+def fit_lag(time, pulls, start, steps, static):
+    """tau_pull from the pull-down current's answers to steps of the overdrive from zero, one
+    current for each step; each is scaled to the static curve's final value."""
+    time = np.asarray(time, float)
     window = time > start - 0.2e-6
+    targets = []
+    for pull, step in zip(pulls, steps):
+        pull = np.asarray(pull, float)
+        final = float(np.mean(pull[time > time[-1] - 0.5e-6]))
+        if not final > 0:
+            raise FitError(f"the comparator does not pull after the {step * 1e3:.0f} mV step")
+        targets.append(pull[window] / final * pull_current(step, **static))
+
+    def residuals(tau):
+        return [(lagged_pull(time[window], start, 0.0, step, tau, static) - target) / pull_current(step, **static)
+                for step, target in zip(steps, targets)]
 
     def cost(log_tau):
-        model = lagged_pull(time[window], start, before, after, 10 ** log_tau, static)
-        target = pull[window] / final * pull_current(after, **static)
-        return float(np.mean((model - target) ** 2))
+        return float(np.mean(np.concatenate(residuals(10 ** log_tau)) ** 2))
 
     result = minimize_scalar(cost, bounds=(-10, -5), method="bounded", options={"xatol": 1e-4})
     if not result.success:
         raise FitError(f"lag: the fit did not converge ({result.message})")
     tau = 10 ** result.x
-    rms = float(np.sqrt(result.fun) / pull_current(after, **static))
+    rms = float(np.sqrt(result.fun))
     if not rms < 0.15:
         raise FitError(f"lag: rms residual {rms:.3g} of the final current")
     return {"tau_pull": tau}, rms

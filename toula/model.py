@@ -1,6 +1,7 @@
 """Model bench: block runs, fitted Verilog-A model and the transistors' load step at one corner."""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
-from .fit import (clamped, fit_clamp, fit_comparator, fit_lag, fit_ota, fit_pass_drain, fit_pass_gate, fit_tail,
+from .fit import (COMPARATOR_NAMES, clamped, fit_clamp, fit_comparator, fit_lag, fit_ota, fit_pass_drain, fit_pass_gate, fit_tail,
                   pass_drain_factor, read_figures)
 from .measure import MeasureError, undershoot
 from .post import FALL_START, RISE_START, STEP_NAMES
@@ -17,18 +18,19 @@ from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "toula.va"
+CORE = ROOT / "spice" / "toula_core.spice"
 RUN_TIMEOUT_S = 900
 LIGHT_LOAD = 10e-6
 
-# comparator step, below VREF
-FB_STEP_V = 0.03
+# comparator steps, below VREF
+FB_STEPS_V = (0.03, 0.06)
 FB_STEP_START = 2.0025e-6
 
 # Model parameters in the order of model/toula.va; each is printed as a figure.
 PARAMETERS = ("ibias", "tail_fixed", "tail_gain", "vlin", "vos", "rota", "vsg_bal", "cota",
               "ispec", "vth", "nvt", "lambda", "vknee", "cgs", "cgd", "replica", "clamp", "clamp_sharpness",
-              "cc", "rtop", "rbot", "cff", "cout",
-              "pull_max", "trip", "trip_slope", "pull_span", "tau_pull")
+              "cc", "rtop", "rbot", "cff", "cfb", "cout", "cvout",
+              "pull_max", "trip", "trip_slope", "pull_span", "pull_exponent", "tau_pull")
 
 
 class BenchError(RuntimeError):
@@ -94,7 +96,8 @@ def characterise(site):
 
     # pass device
     log = simulate(folder, "pass", deck_text(decks.PASS, site, "TOULA model: pass device"))
-    figures = read_figures(log, ("vsg_light", "vsg_heavy", "cgate_light", "cgate_heavy", "cgd_light", "cgd_heavy"))
+    figures = read_figures(log, ("vsg_light", "vsg_heavy", "cgate_light", "cgate_heavy", "cgd_light", "cgd_heavy",
+                                 "cdrain_light", "cdrain_heavy"))
     vsd_reference = vdd - 1.2
     drain = []
     for load in ("heavy", "light"):
@@ -104,17 +107,18 @@ def characterise(site):
     parameters.update(fitted)
     table = read_wrdata(folder / "pass_vsg.txt", ("ipass",))
     factor = float(pass_drain_factor(vsd_reference, parameters["lambda"], parameters["vknee"]))
-    fitted, residuals["pass_gate"] = fit_pass_gate(table["x"], table["ipass"] / factor)
+    fitted, residuals["pass_gate"] = fit_pass_gate(table["x"], table["ipass"] / factor, low=5e-6)
     parameters.update(fitted)
     cgate = (figures["cgate_light"] + figures["cgate_heavy"]) / 2
     parameters["cgd"] = (figures["cgd_light"] + figures["cgd_heavy"]) / 2
     parameters["cgs"] = cgate - parameters["cgd"]
+    drain_to_ground = (figures["cdrain_light"] + figures["cdrain_heavy"]) / 2 - parameters["cgd"]
     vsg_light = figures["vsg_light"]
 
     # OTA, replica clamp and tail
     log = simulate(folder, "ota", deck_text(decks.OTA, site, "TOULA model: OTA, tail and replica",
                                             vsg_light=vsg_light, vsg_low=vsg_light - 0.2, vsg_high=vsg_light + 0.2))
-    figures = read_figures(log, ("vbn", "cota"))
+    figures = read_figures(log, ("vbn", "cota", "cin_ota"))
     check_vbn(figures["vbn"], "OTA run")
     table = read_wrdata(folder / "ota_tail.txt", ("ipass", "isense", "tail", "vbn"))
     check_vbn(float(np.min(table["vbn"])), "tail sweep")
@@ -131,23 +135,27 @@ def characterise(site):
     parameters.update(fitted)
     parameters["vsg_bal"] = vsg_light
     parameters["cota"] = figures["cota"]
+    fb_to_ground = figures["cin_ota"]
 
     # dip comparator
     log = simulate(folder, "comparator", deck_text(decks.COMPARATOR, site, "TOULA model: dip comparator",
-                                                   vsg_light=vsg_light, fb_step=0.6 - FB_STEP_V))
-    read_figures(log, ())
+                                                   vsg_light=vsg_light, fb_step=0.6 - FB_STEPS_V[0],
+                                                   fb_large_step=0.6 - FB_STEPS_V[1]))
+    fb_to_ground += read_figures(log, ("cin_comparator",))["cin_comparator"]
     table = read_wrdata(folder / "comparator_dc.txt", ("pull", "vbn"))
     check_vbn(float(np.min(table["vbn"])), "comparator sweep")
     fitted, residuals["comparator"] = fit_comparator(0.6 - table["x"], table["pull"])
     parameters.update(fitted)
-    table = read_wrdata(folder / "comparator_step.txt", ("pull", "fb"))
-    static = {name: parameters[name] for name in ("pull_max", "trip", "trip_slope", "pull_span")}
-    fitted, residuals["lag"] = fit_lag(table["x"], table["pull"], FB_STEP_START, 0.0, FB_STEP_V, static)
+    table = read_wrdata(folder / "comparator_step.txt", ("pull", "pull_large"))
+    static = {name: parameters[name] for name in COMPARATOR_NAMES}
+    fitted, residuals["lag"] = fit_lag(table["x"], (table["pull"], table["pull_large"]), FB_STEP_START,
+                                       FB_STEPS_V, static)
     parameters.update(fitted)
 
     # divider, capacitors and bias
     log = simulate(folder, "passive", deck_text(decks.PASSIVE, site, "TOULA model: divider, capacitors, bias"))
-    figures = read_figures(log, ("fb_divider", "divider_current", "cff", "cc", "cout", "ibias", "vbn"))
+    figures = read_figures(log, ("fb_divider", "divider_current", "cff", "cc", "cout", "cdivider_top", "cdivider_fb",
+                                 "cmiller_out", "ibias", "vbn"))
     check_vbn(figures["vbn"], "bias run")
     if not (0.5 < figures["fb_divider"] < 0.7 and figures["divider_current"] > 0):
         raise BenchError(f"divider at a false point: FB {figures['fb_divider']:.4g} V")
@@ -155,7 +163,35 @@ def characterise(site):
     parameters["rbot"] = figures["fb_divider"] / figures["divider_current"]
     for name in ("cff", "cc", "cout", "ibias"):
         parameters[name] = figures[name]
+
+    # plates, junctions and gates on VOUT and FB
+    parameters["cvout"] = (drain_to_ground + figures["cdivider_top"] - figures["cff"]
+                           + figures["cmiller_out"] - figures["cc"])
+    parameters["cfb"] = fb_to_ground + figures["cdivider_fb"] - figures["cff"]
+
+    # route loads of the top level; INP is FB there
+    routes = route_loads()
+    parameters["cota"] += routes["GATE"]
+    parameters["cfb"] += routes["FB"] + routes.get("INP", 0.0)
+    parameters["cvout"] += routes["VOUT"]
     return parameters, residuals
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+ROUTE = re.compile(r"^\s*(cw_\w+)\s+(\w+)\s+VSS\s+([0-9.]+)([fpnum]?)\s*$", re.IGNORECASE)
+
+
+def route_loads(path=CORE):
+    """Capacitance of the routes between cells in the top level, summed by net."""
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        match = ROUTE.match(line)
+        if match:
+            net = match.group(2).upper()
+            loads[net] = loads.get(net, 0.0) + float(match.group(3)) * SUFFIXES.get(match.group(4).lower(), 1.0)
+    if not {"GATE", "FB", "VOUT"} <= loads.keys():
+        raise BenchError(f"{path} gives no route load on GATE, FB or VOUT")
+    return loads
 
 
 def check_vbn(level, where):
