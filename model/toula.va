@@ -9,46 +9,48 @@ module toula(VIN, VREF, VOUT, VSS);
     // Internal nodes are in lower case, because ngspice looks up v(ndut#gate) in lower case.
     electrical gate, fb, lag;
 
+    // Defaults are the fit at tt, rounded; the model bench sets every parameter from its own runs.
+
     // bias cell
     parameter real ibias = 0.76e-6 from [0:inf);
 
     // OTA
-    parameter real tail_fixed = 0.33e-6 from [0:inf);
-    parameter real tail_gain = 1.85 from [0:inf);
-    parameter real vlin = 0.06 from (0:inf);
-    parameter real vos = 0.0;
-    parameter real rota = 5e6 from (0:inf);
-    parameter real vsg_bal = 0.5;
-    parameter real cota = 50e-15 from [0:inf);
+    parameter real tail_fixed = 0.30e-6 from [0:inf);
+    parameter real tail_gain = 1.87 from [0:inf);
+    parameter real vlin = 0.087 from (0:inf);
+    parameter real vos = -0.002;
+    parameter real rota = 4.3e6 from (0:inf);
+    parameter real vsg_bal = 0.60;
+    parameter real cota = 0.14e-12 from [0:inf);
 
     // pass device and replica
-    parameter real ispec = 1e-3 from (0:inf);
-    parameter real vth = 0.6;
-    parameter real nvt = 0.035 from (0:inf);
-    parameter real lambda = 0.3 from [0:inf);
-    parameter real vknee = 0.1 from (0:inf);
-    parameter real cgs = 1.5e-12 from [0:inf);
-    parameter real cgd = 0.3e-12 from [0:inf);
-    parameter real replica = 0.143 from [0:inf);
-    parameter real clamp = 1e-6 from (0:inf);
-    parameter real clamp_sharpness = 2 from (0:inf);
+    parameter real ispec = 4.9e-3 from (0:inf);
+    parameter real vth = 0.99;
+    parameter real nvt = 0.060 from (0:inf);
+    parameter real lambda = 0.72 from [0:inf);
+    parameter real vknee = 0.052 from (0:inf);
+    parameter real cgs = 0.85e-12 from [0:inf);
+    parameter real cgd = 0.27e-12 from [0:inf);
+    parameter real replica = 0.24 from [0:inf);
+    parameter real clamp = 1.0e-6 from (0:inf);
+    parameter real clamp_sharpness = 3.5 from (0:inf);
 
     // Miller capacitor, divider, output capacitor
-    parameter real cc = 11.2e-12 from [0:inf);
+    parameter real cc = 11.8e-12 from [0:inf);
     parameter real rtop = 600e3 from (0:inf);
     parameter real rbot = 600e3 from (0:inf);
-    parameter real cff = 4e-12 from [0:inf);
-    parameter real cout = 50e-12 from [0:inf);
-    parameter real cfb = 0.5e-12 from [0:inf);
-    parameter real cvout = 0.5e-12 from [0:inf);
+    parameter real cff = 4.0e-12 from [0:inf);
+    parameter real cout = 50.9e-12 from [0:inf);
+    parameter real cfb = 0.53e-12 from [0:inf);
+    parameter real cvout = 0.54e-12 from [0:inf);
 
     // dip comparator
-    parameter real pull_max = 20e-6 from [0:inf);
-    parameter real trip = 0.015;
-    parameter real trip_slope = 0.001 from (0:inf);
-    parameter real pull_span = 0.06 from (0:inf);
-    parameter real pull_exponent = 1.2 from (0:inf);
-    parameter real tau_pull = 100e-9 from (0:inf);
+    parameter real pull_max = 24e-6 from [0:inf);
+    parameter real trip = 0.0123;
+    parameter real trip_slope = 0.64e-3 from (0:inf);
+    parameter real pull_span = 0.063 from (0:inf);
+    parameter real pull_exponent = 1.24 from (0:inf);
+    parameter real tau_pull = 27e-9 from (0:inf);
 
     real vsg, vsd, drive, ipass, ireplica, isense, itail, iota, ramp, ipull;
 

@@ -228,8 +228,12 @@ def main():
                             deck_text(decks.TRANSISTOR_STEP, site, "TOULA load step, transistors"))
         try:
             parameters, residuals = characterise(site)
-        finally:
-            finish(folder, transistors)
+        except BaseException:
+            transistors[1].kill()
+            transistors[1].wait()
+            transistors[2].close()
+            raise
+        finish(folder, transistors)
         transistor_dip = step_undershoot(folder, "load_step.txt")
         (folder / "load_step.txt").rename(folder / "transistor_step.txt")
 

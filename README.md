@@ -67,7 +67,7 @@ samples at each corner named.
 | supply_rejection | ≥ 40 dB | 43.4 dB | 40.0 dB, ss_cold | supply_rejection | met |
 | power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
-| model_undershoot | ≤ 15 % | | | model | not built |
+| model_undershoot | ≤ 15 % | | | model | not in this run; see Model |
 | dropout_stretch (ss_cold) | ≤ 250 mV | | 78.9 mV, ss_cold | dropout | met (stretch) |
 | phase_margin_no_load (own) | ≥ 45° | 52.9° | 51.4°, ff_hot | stability | met |
 | phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | | stability | met at tt; every corner from the next run |
@@ -163,6 +163,44 @@ The mirror went from 6/4 to 48/4 µm to bring its gm/ID near that of the replica
 loop through the replica-fed tail under one (`doc/notes/replica_tail_loop.rst`), and its pole sits
 at 1.6 to 2.0 MHz.
 
+## Model
+
+`model/toula.va` is a Verilog-A model of the whole regulator with the ports of `toula`. OpenVAF
+compiles it (`make model` writes `build/model/toula.osdi`), and each block is a short set of
+equations:
+
+| Part | Equations | Parameters |
+|---|---|---|
+| OTA | tail times tanh of (FB - VREF - vos) / vlin, plus (VSG - vsg_bal) / rota, into GATE; capacitance at GATE | vlin, vos, rota, vsg_bal, cota |
+| OTA tail | fixed part plus a gain times the clamped replica current | tail_fixed, tail_gain |
+| Pass device | ispec times the square of softplus((VSG - vth) / 2 nvt), times (1 + lambda VSD) tanh(VSD / vknee); gate capacitance to VIN and VOUT | ispec, vth, nvt, lambda, vknee, cgs, cgd |
+| Replica | a fixed share of the pass current, through a soft clamp | replica, clamp, clamp_sharpness |
+| Passives | Cc, the two divider strings with Cff across the upper one, Cout, and the capacitance that the blocks and routes add to ground at FB and VOUT | cc, rtop, rbot, cff, cout, cfb, cvout |
+| Dip comparator | VREF - FB through a first-order lag, then a ramp from the trip point with an exponential foot, raised to a power and bent over to its bound, pulled from GATE | tau_pull, trip, trip_slope, pull_span, pull_exponent, pull_max |
+| Bias | supply current of the bias cell | ibias |
+
+The `model` bench (`python3 -m toula.model`, a command bench) fits these parameters at each corner
+from short block runs on the same netlists as the other benches. It sweeps the pass device's gate
+and drain, the OTA's tail against the replica current, its input and output, and the comparator's
+static curve and its answer to 30 and 60 mV steps, and it reads the capacitances at 100 kHz. It then
+runs the 10 µA to 2 mA load step of `bench/load_step.inc` on the model and on the transistors and
+prints both undershoots and their difference. The route loads come from `spice/toula_core.spice`.
+
+Figures from one `signoff sim signoff/toula.toml model --corner CORNER` at each corner, on the
+extracted core:
+
+| Corner | Transistors | Model | Error | Bench time (run_s) |
+|---|---|---|---|---|
+| tt | 80.97 mV | 76.89 mV | 5.04 % | 45 s |
+| ss_cold | 80.17 mV | 75.61 mV | 5.69 % | 48 s |
+| ss_hot | 94.51 mV | 93.93 mV | 0.61 % | 50 s |
+| ff_hot | 81.06 mV | 77.31 mV | 4.62 % | 57 s |
+| ss_hot_low_rc | 86.64 mV | 84.14 mV | 2.88 % | 53 s |
+
+The model dips a few millivolts less than the transistors at every corner. It covers the load step
+from a regulated state. At power-up, with VIN near zero, its OTA can hold GATE below ground, which
+the transistors cannot.
+
 ## Layout
 
 The four core cells are drawn by short Magic Tcl scripts under `layout/` that place the kit's
@@ -209,7 +247,8 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `xschem/` | leaf cells with their symbols; `arrays.py` types out the four regular array cells |
 | `spice/` | hand-written top level, `toula` and `toula_core` (feedback node split for the stability bench) |
 | `bench/` | ngspice decks, one per bench |
-| `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts |
+| `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts; the model bench and its fits |
+| `model/` | Verilog-A model of the regulator |
 | `layout/` | Magic Tcl scripts, one per drawn cell |
 | `tools/` | device tables, the sizing report and the layout pictures |
 | `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
