@@ -13,7 +13,7 @@ rref refsrc vref 20k
 rload vout 0 {1.2 / iload}
 
 .control
-save v(vout) v(xdut.xcore.vbn)
+save v(vout) v(vin) v(xdut.xcore.vbn)
 tran 20n 200u
 meas tran vout_60u find v(vout) at=60u
 meas tran vout_final avg v(vout) from=180u to=200u
@@ -24,6 +24,11 @@ let overshoot_mv = (vout_peak - vout_final) * 1000
 
 if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_final - 1.2) < 0.045
   print error_pct overshoot_mv
+  let vout = v(vout)
+  let vin = v(vin)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata power_up.txt vout vin
 else
   echo "not regulating at the end of the run: no figure"
 end

@@ -16,7 +16,7 @@ iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 125u 15.55u 150u 24.18u 175u 37.61u 
 + 225u 90.94u 250u 141.4u 275u 219.9u 300u 342u 325u 531.8u 350u 827u 375u 1286u 400u 2m)
 
 .control
-save v(vout) v(xdut.xcore.vbn)
+save v(vout) v(xdut.xcore.vbn) @iload[current]
 tran 50n 450u
 meas tran vout_light avg v(vout) from=90u to=100u
 meas tran vout_full avg v(vout) from=440u to=450u
@@ -35,6 +35,13 @@ if vbn_v > 0.3 & vbn_v < 0.65
   else
     echo "vout out of band at an end of the ramp: no load_reg_mv"
   end
+
+  * VOUT against load for the datasheet
+  let load = @iload[current]
+  let vout = v(vout)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata regulation.txt vout load
 else
   echo "vbn out of range: no figure"
 end

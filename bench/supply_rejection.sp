@@ -49,6 +49,9 @@ if usable = 1
   meas ac rejection_1k find rejection at=1k
   let psrr_1k_db = rejection_1k
   print psrr_1k_db
+  set wr_singlescale
+  set wr_vecnames
+  wrdata supply_rejection.txt rejection
 else
   echo "not regulating at the operating point, or no loop gain: no figure"
 end
