@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout pictures tables sizing test pytest signoff crossings clean
+.PHONY: all typical build netlists layout pictures plots tables sizing test pytest signoff crossings clean
 
 all: typical
 
@@ -33,6 +33,10 @@ layout: $(LAYOUTS)
 # pictures of the drawn cells, committed under doc/layout
 pictures: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/toula_*.gds
+
+# datasheet curves at tt, committed under doc/datasheet
+plots: netlists layout
+	$(PYTHON) tools/datasheet_plots.py
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

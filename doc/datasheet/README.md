@@ -1,0 +1,1 @@
+The curves in this folder are made by `tools/datasheet_plots.py` (`make plots`) from `signoff sim` runs of the regulator's benches at tt, on the extracted core cells.
