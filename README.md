@@ -40,6 +40,9 @@ holds it off at rest. Cff across the upper divider string speeds the loop's answ
 
 ## Results
 
+The datasheet for a designer who places TOULA is `doc/datasheet.md`.
+
+
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
 clone. It took 28 minutes on 8 cores, which two other jobs shared.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
@@ -67,7 +70,8 @@ samples at each corner named.
 | supply_rejection | ≥ 40 dB | 43.4 dB | 40.0 dB, ss_cold | supply_rejection | met |
 | power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
-| model_undershoot | ≤ 15 % | | | model | not in this run; see Model |
+| model_undershoot | ≤ 15 % | 5.04 % | | model | met |
+| model_undershoot_level (own) | ≤ 100 mV | 76.9 mV | 93.9 mV, ss_hot | model | met |
 | dropout_stretch (ss_cold) | ≤ 250 mV | | 78.9 mV, ss_cold | dropout | met (stretch) |
 | phase_margin_no_load (own) | ≥ 45° | 52.9° | 51.4°, ff_hot | stability | met |
 | phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | 49.6°, ff_hot | stability | met |
@@ -82,8 +86,8 @@ samples at each corner named.
 | comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
 | pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
 
-The run ends SIGNOFF OPEN: the model row is the only item that fails, and it stands in
-`signoff/pending` with the parts that are not built yet and the aims that are missed. Three rows
+The run ends SIGNOFF OPEN: no row fails, and `signoff/pending` lists the aims that are missed and
+the parts that are not built yet (the trim). Three rows
 are met with little to spare, and they are the ones to watch: supply rejection at ss_cold (40.0 dB,
 against an aim of 44 dB), ground current at ff_hot with 2 mA (9.80 µA) and undershoot at ss_hot
 (94.5 mV; one of 30 mismatch samples there reaches 100.08 mV, `runs/load_step_mismatch.md`).
@@ -232,7 +236,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 `make tables` writes the gm/ID, ID/W, gm·r_o, r_o·ID, fT and VGS tables under `build/gmid/`, and
 `make sizing` prints each device's L, W, planned current, gm/ID, gm and r_o from them, and
-`make crossings` runs the crossing corners. A single
+`make crossings` runs the crossing corners, `make plots` redraws the datasheet's curves and
+`make model` compiles the Verilog-A model. A single
 bench at a single corner runs with `signoff sim signoff/toula.toml BENCH --corner tt`.
 
 The project needs ngspice (45), xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with the
@@ -254,4 +259,4 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations (the regulator and each drawn cell), the locked limits and the pending list |
 | `runs/` | records of runs made once outside CI: the crossing corners and the load step with mismatch |
-| `doc/` | design review, notes on each design failure, tool notes and the layout pictures |
+| `doc/` | datasheet with its curves, design review, notes on each design failure, tool notes and the layout pictures |
