@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout pictures plots tables sizing model test pytest signoff crossings clean
+.PHONY: all typical build netlists layout pictures plots tables sizing model records test pytest signoff crossings clean
 
 all: typical
 
@@ -59,6 +59,16 @@ model: build/model/toula.osdi
 build/model/toula.osdi: model/toula.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# the fitted model alone at four corners, outside CI, written to runs/model_records.md
+RECORDS_COMMAND := signoff sim signoff/toula.toml model_records --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/signoff
+
+records: netlists layout
+	@mkdir -p build/records
+	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
+	$(RECORDS_COMMAND) >build/records/log.txt 2>&1; status=$$?; cat build/records/log.txt; \
+	$(PYTHON) tools/model_records.py --folder build/records/signoff --command "$(RECORDS_COMMAND)" \
+	  --date "$$date" --seconds $$(( $$(date +%s) - start )) --status $$status --output runs/model_records.md
 
 test: pytest signoff
 

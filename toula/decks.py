@@ -257,16 +257,19 @@ TRANSISTOR_STEP = HEADER + """.param edge=5u
 .end
 """
 
-# the model's load step, with the stimulus of bench/load_step.inc
-MODEL_STEP = """{title}
+# the fitted model in place of the regulator
+MODEL_HEADER = """{title}
 .param vdd={vdd}
-.param edge=5u
-.param light=10u heavy=2m
 
 .model toula_fit toula
 {parameters}
 
 ndut vin vref vout 0 toula_fit
+"""
+
+# the model's load step, with the stimulus of bench/load_step.inc
+MODEL_STEP = MODEL_HEADER + """.param edge={edge}
+.param light=10u heavy={heavy}
 
 vsupply supply 0 pwl(0 0 10u {{vdd}})
 rsupply supply vin 1
@@ -284,6 +287,49 @@ let vout = v(vout)
 let edge = v(edge)
 linearize vout edge
 """ + TABLE_SETTINGS + """wrdata load_step.txt vout edge
+echo "done = 1"
+.endc
+.end
+"""
+
+# the model's supply rejection at 2 mA, as in bench/supply_rejection.sp
+MODEL_SUPPLY = MODEL_HEADER + """
+vsupply supply 0 dc {{vdd}} ac 1
+rsupply supply vin 1
+vrefsrc refsrc 0 0.6
+rref refsrc vref 20k
+iload vout 0 2m
+.nodeset v(vout)=1.2
+
+.control
+pre_osdi {osdi}
+save v(vout) v(vin)
+op
+let vout_v = v(vout)
+echo "vout_v = $&vout_v"
+ac dec 20 10 10meg
+let rejection = -db(v(vout) / v(vin))
+""" + TABLE_SETTINGS + """wrdata supply_rejection.txt rejection
+echo "done = 1"
+.endc
+.end
+"""
+
+# the model's output against a DC sweep of the load
+MODEL_LOAD = MODEL_HEADER + """
+vsupply supply 0 dc {{vdd}}
+rsupply supply vin 1
+vrefsrc refsrc 0 0.6
+rref refsrc vref 20k
+iload vout 0 dc 10u
+.nodeset v(vout)=1.2
+
+.control
+pre_osdi {osdi}
+save v(vout)
+dc iload {light} {heavy} {increment}
+let vout = v(vout)
+""" + TABLE_SETTINGS + """wrdata load_regulation.txt vout
 echo "done = 1"
 .endc
 .end

@@ -206,6 +206,20 @@ def model_card(parameters):
     return "\n".join(f"+ {name}={parameters[name]:.9g}" for name in PARAMETERS)
 
 
+def model_text(template, site, title, parameters, osdi, **values):
+    return template.format(title=title, vdd=site["vdd"], parameters=model_card(parameters), osdi=osdi, **values)
+
+
+def prepare(site):
+    """Empty the corner's folder of old tables and compile the model into it."""
+    folder = site["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(decks.SPICEINIT)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    return compile_model(folder)
+
+
 def step_undershoot(folder, table):
     data = read_wrdata(folder / table, STEP_NAMES)
     edge = float(np.median(data["edge"]))
@@ -217,11 +231,7 @@ def main():
     try:
         site = corner()
         folder = site["folder"]
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(decks.SPICEINIT)
-        for stale in folder.glob("*.txt"):
-            stale.unlink()
-        osdi = compile_model(folder)
+        osdi = prepare(site)
 
         # the transistors' step runs beside the block runs
         transistors = start(folder, "transistor_step",
@@ -237,8 +247,8 @@ def main():
         transistor_dip = step_undershoot(folder, "load_step.txt")
         (folder / "load_step.txt").rename(folder / "transistor_step.txt")
 
-        model_deck = decks.MODEL_STEP.format(title="TOULA load step, model", vdd=site["vdd"],
-                                             parameters=model_card(parameters), osdi=osdi)
+        model_deck = model_text(decks.MODEL_STEP, site, "TOULA load step, model", parameters, osdi,
+                                edge="5u", heavy="2m")
         log = simulate(folder, "model_step", model_deck)
         read_figures(log, ())
         model_dip = step_undershoot(folder, "load_step.txt")

@@ -201,6 +201,12 @@ The model dips a few millivolts less than the transistors at every corner. It co
 from a regulated state. At power-up, with VIN near zero, its OTA can hold GATE below ground, which
 the transistors cannot.
 
+`make records` runs a second command bench, `model_records` (`python3 -m toula.records`), at tt,
+ss_cold, ss_hot and ff_hot. It fits the parameters as `model` does and then runs the model alone
+over edge times from 0.2 to 10 µs and steps to 0.5, 1 and 2 mA, over supply frequency from 10 Hz
+to 10 MHz at 2 mA, and over load by a DC sweep. The bench has no row, so CI leaves it out, and
+`runs/model_records.md` keeps its figures beside the transistors' where these exist.
+
 ## Layout
 
 The four core cells are drawn by short Magic Tcl scripts under `layout/` that place the kit's
