@@ -89,6 +89,16 @@ from block runs at each corner by the `model` bench. Its undershoot on the 10 µ
 76.9 mV at tt against 81.0 mV for the transistors, 5.0 % apart, and within 0.6 % to 5.7 % at the
 other corners. It is good from a regulated state only; it does not model power-up.
 
+The model gives the undershoot of the 10 µA to 2 mA step against its edge time, which the
+transistor sign-off does not cover (`make records`, `runs/model_records.md`; model figures):
+
+| Edge | 0.2 µs | 0.5 µs | 1 µs | 2 µs | 5 µs | 10 µs |
+|---|---|---|---|---|---|---|
+| tt | 223 mV | 172 mV | 137 mV | 107 mV | 77 mV | 59 mV |
+| ss_hot | 271 mV | 211 mV | 169 mV | 132 mV | 94 mV | 72 mV |
+
+Edges of 2 µs or faster take the dip beyond 100 mV at every corner, in the model.
+
 ## Layout
 
 The four core cells are drawn in Magic and pass DRC and LVS in their own sign-off configurations.
