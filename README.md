@@ -44,7 +44,7 @@ The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
 
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone. It took 28 minutes on 8 cores, which two other jobs shared.
+clone. It took 22 minutes on 8 cores, and the whole of CI 23 minutes.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
 their extracted layouts; the dip comparator, the divider with Cff and the output capacitor run from
 their schematics, and the routes between cells carry estimated loads. The locked corners are tt
@@ -86,8 +86,9 @@ samples at each corner named.
 | comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
 | pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
 
-The run ends SIGNOFF OPEN: no row fails, and `signoff/pending` lists the aims that are missed and
-the parts that are not built yet (the trim). Three rows
+The run ends SIGNOFF PASS: every row is met, and both planted circuit faults are caught.
+`signoff/pending` still lists the aims that are missed, one mismatch sample of the load step that
+is not judged by a row, and the trim, which is not built yet. Three rows
 are met with little to spare, and they are the ones to watch: supply rejection at ss_cold (40.0 dB,
 against an aim of 44 dB), ground current at ff_hot with 2 mA (9.80 µA) and undershoot at ss_hot
 (94.5 mV; one of 30 mismatch samples there reaches 100.08 mV, `runs/load_step_mismatch.md`).
