@@ -8,9 +8,14 @@ xpass   lvin lgate lvout lisense toula_pass
 xmiller lgate lvout toula_miller
 xdiv    lvout lfb 0 toula_divider
 xcout   lvout 0 toula_cout
-cw_gate lgate 0 30f
-cw_fb   lfb 0 15f
-cw_vout lvout 0 200f
+* route loads as in spice/toula_core.spice
+cw_gate   lgate 0 30f
+cw_fb     lfb 0 15f
+cw_inp    linp 0 5f
+cw_vref   lvref 0 20f
+cw_vbn    lvbn 0 10f
+cw_isense lisense 0 30f
+cw_vout   lvout 0 200f
 
 vlsupply lsupply 0 {vdd}
 rlsupply lsupply lvin 1
@@ -27,8 +32,8 @@ iprobe 0 lfb dc 0 ac 0
 save v(lboostref) v(lvout) v(lfb) v(linp) v(lvbn) @m.xboost.xmpd.msky130_fd_pr__nfet_01v8[id] i(vprobe)
 dc voffset 0 0.05 0.0005
 let pull = @m.xboost.xmpd.msky130_fd_pr__nfet_01v8[id]
-meas dc held_offset find v(lboostref) when pull=80n cross=1
-let held_offset = held_offset - 0.6
+meas dc held_reference find v(lboostref) when pull=80n cross=1
+let held_offset = held_reference - 0.6
 print held_offset
 alter voffset dc = $&held_offset
 op

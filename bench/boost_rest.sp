@@ -8,7 +8,7 @@ rsupply supply vin 1
 vrefsrc refsrc 0 pwl(0 0 10u 0.6)
 rref refsrc vref 20k
 
-* no load, then 10 uA, then 2 mA, each reached by a slow ramp and held for 80 us
+* no load for 110 us, then 10 uA (5 us ramp) for 75 us, then 2 mA (20 us ramp) for 80 us
 iload vout 0 pwl(0 0 120u 0 125u 10u 200u 10u 220u 2m 300u 2m)
 
 .control

@@ -53,11 +53,11 @@ xpass_short vin gate_short vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=896 nf=112
 * keep their W/L (so gm/ID and current) at L 0.15 and 0.35 um; tail and clamp
 * are unchanged, because they set the current and not the gain.
 .subckt ota_short VIN VSS VBN ISENSE INP INN GATE
-XM3 mirror mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.525 nf=1
+XM3 mirror mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM4 GATE mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.525 nf=1
+XM4 GATE mirror VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -69,11 +69,11 @@ XM2 GATE INN tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
+XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM6 tail sense VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16
+XM6 tail sense VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -93,7 +93,7 @@ XM13 clamp pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM11 pbias VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
+XM11 pbias VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1

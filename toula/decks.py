@@ -19,6 +19,27 @@ HEADER = """{title}
 .include {netlist}
 """
 
+# drain sweep and capacitances at one end of the load range
+PASS_END = """alter vsg dc = $vsg_{end}_value
+dc vout_hold 0 {vdd} 0.01
+let ipass = i(vout_hold)
+wrdata pass_vsd_{end}.txt ipass
+op
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let cgate = abs(imag(i(vsg))) / omega
+let cgd = abs(imag(i(vout_hold))) / omega
+echo "cgate_{end} = $&cgate"
+echo "cgd_{end} = $&cgd"
+alter @vsg[acmag] = 0
+alter @vout_hold[acmag] = 1
+ac lin 1 100k 100k
+let cdrain = abs(imag(i(vout_hold))) / (2 * pi * frequency)
+echo "cdrain_{end} = $&cdrain"
+alter @vsg[acmag] = 1
+alter @vout_hold[acmag] = 0
+"""
+
 # pass device alone, VOUT held at the regulated level
 PASS = HEADER + """
 vsupply vin 0 {{vdd}}
@@ -43,44 +64,7 @@ set vsg_light_value = "$&vsg_light"
 set vsg_heavy_value = "$&vsg_heavy"
 
 * drain sweeps and gate capacitance at both ends of the load range
-alter vsg dc = $vsg_heavy_value
-dc vout_hold 0 {vdd} 0.01
-let ipass = i(vout_hold)
-wrdata pass_vsd_heavy.txt ipass
-op
-ac lin 1 100k 100k
-let omega = 2 * pi * frequency
-let cgate = abs(imag(i(vsg))) / omega
-let cgd = abs(imag(i(vout_hold))) / omega
-echo "cgate_heavy = $&cgate"
-echo "cgd_heavy = $&cgd"
-alter @vsg[acmag] = 0
-alter @vout_hold[acmag] = 1
-ac lin 1 100k 100k
-let cdrain = abs(imag(i(vout_hold))) / (2 * pi * frequency)
-echo "cdrain_heavy = $&cdrain"
-alter @vsg[acmag] = 1
-alter @vout_hold[acmag] = 0
-
-alter vsg dc = $vsg_light_value
-dc vout_hold 0 {vdd} 0.01
-let ipass = i(vout_hold)
-wrdata pass_vsd_light.txt ipass
-op
-ac lin 1 100k 100k
-let omega = 2 * pi * frequency
-let cgate = abs(imag(i(vsg))) / omega
-let cgd = abs(imag(i(vout_hold))) / omega
-echo "cgate_light = $&cgate"
-echo "cgd_light = $&cgd"
-alter @vsg[acmag] = 0
-alter @vout_hold[acmag] = 1
-ac lin 1 100k 100k
-let cdrain = abs(imag(i(vout_hold))) / (2 * pi * frequency)
-echo "cdrain_light = $&cdrain"
-alter @vsg[acmag] = 1
-alter @vout_hold[acmag] = 0
-echo "done = 1"
+""" + "".join(PASS_END.replace("{end}", end) for end in ("heavy", "light")) + """echo "done = 1"
 .endc
 .end
 """

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=lmtg lab=SENSE}
 C {devices/lab_pin.sym} 20 470 0 1 {name=lmtd lab=tail}
 C {devices/lab_pin.sym} 20 530 0 1 {name=lmts lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 1 {name=lmtb lab=VSS}
-T {2:1 copy of SENSE, 2.1 uA once the ISENSE clamp holds} -40 560 0 0 0.2 0.2 {}
+T {2:1 copy of SENSE, 1.8 uA at tt once the ISENSE clamp holds} -40 560 0 0 0.2 0.2 {}
 T {pair, 3:2 in equal units} -40 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MA1
 L=2
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=lmzg lab=zd}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=lmzd lab=zd}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=lmzs lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=lmzb lab=VSS}
-T {diode, a twelfth of the pull-down} 3560 260 0 0 0.2 0.2 {}
+T {diode, 1:11 with the pull-down} 3560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MPD
 L=0.35
 W=8
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 3980 200 0 0 {name=lmpdg lab=Z}
 C {devices/lab_pin.sym} 4020 170 0 1 {name=lmpdd lab=GATE}
 C {devices/lab_pin.sym} 4020 230 0 1 {name=lmpds lab=limit}
 C {devices/lab_pin.sym} 4020 200 0 1 {name=lmpdb lab=VSS}
-T {regular Vt: under 10 nA at rest at ff_hot} 3960 260 0 0 0.2 0.2 {}
+T {regular Vt: 17 nA at rest at ff_hot with no load, 6 nA loaded} 3960 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 500 0 0 {name=MLIM
 L=0.5
 W=160
@@ -247,4 +247,4 @@ C {devices/lab_pin.sym} 3980 500 0 0 {name=lmlimg lab=VBN}
 C {devices/lab_pin.sym} 4020 470 0 1 {name=lmlimd lab=limit}
 C {devices/lab_pin.sym} 4020 530 0 1 {name=lmlims lab=VSS}
 C {devices/lab_pin.sym} 4020 500 0 1 {name=lmlimb lab=VSS}
-T {VBN copy bounds the pull-down, 16 uA at ss_hot} 3960 560 0 0 0.2 0.2 {}
+T {VBN copy bounds the pull-down: 9 uA at 50 mV of dip at ss_hot, 12 uA at tt} 3960 560 0 0 0.2 0.2 {}

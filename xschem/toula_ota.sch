@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l3g lab=mirror}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l3s lab=VIN}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3b lab=VIN}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3d lab=mirror}
-T {L 4u for r_o, 48u wide for gm/ID 17: keeps the replica-tail loop under one} -40 -240 0 0 0.2 0.2 {}
+T {L 4u for r_o, 48u wide for gm/ID 16 to 17: keeps the replica-tail loop under one} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M4
 L=4
 W=48
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l6g lab=SENSE}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l6d lab=tail}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l6b lab=VSS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l6s lab=VSS}
-T {2:1 ISENSE copy, 2.1 uA once the clamp holds} 360 360 0 0 0.2 0.2 {}
+T {2:1 ISENSE copy, 1.85 uA at tt once the clamp holds} 360 360 0 0 0.2 0.2 {}
 T {ISENSE clamp} 760 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M8
 L=4
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l11g lab=VBN}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l11d lab=pbias}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l11b lab=VSS}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l11s lab=VSS}
-T {65 nA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
+T {60 nA from VBN sets the clamp level} 1160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M9
 L=4
 W=4

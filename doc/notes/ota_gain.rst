@@ -10,3 +10,8 @@ of 8 to 9 V), so even an ideal load would give about 46 dB. Longer mirror device
 and pulled the mirror pole under 5 MHz.
 
 No fix in the plain five-transistor OTA. A cascode would change the architecture.
+
+Drawn and extracted, with the 48/4 um mirror of ``replica_tail_loop.rst``, the OTA gives 39.3 to
+41.4 dB into its real GATE load (``ota_open_loop`` in ``signoff/toula_ota.toml``, the CI run), and
+39.0 to 40.5 dB in ``ota_gain`` over the corners and both ends of the swing. Load regulation still
+meets its row at 7.3 mV worst.

@@ -1,0 +1,19 @@
+Benches left behind by design changes
+=====================================
+
+Three benches and one script stopped working when the circuit changed under them. None of them
+gated a row at the time, so the sign-off run did not show it.
+
+- ``ota_gain`` and ``ota_clamp`` still instanced ``toula_ota`` without its new SENSE port, and
+  ngspice refused them ("too few parameters"). ``make crossings`` showed it. Fix: the port was
+  added. ``ota_gain`` then looked for 1.5 uA in the replica, which the halved ISENSE clamp
+  (0.7 to 1.0 uA over the corners) no longer allows, so its bias search failed; it now sets
+  0.6 uA. Its minimum-length copy kept the old tail, clamp reference and mirror sizes, so it no
+  longer matched the OTA's current and gm/ID; it was brought to the 48/4 um mirror (4.2/0.35 um in
+  the copy), the 0.3 uA fixed tail and the 2:1 copy.
+- ``boost_trip`` swept FB from 20 mV above VREF. With the planted reversed pair the comparator
+  trips about 24 mV above VREF, so the bench gave no figure and the fault counted as an error
+  rather than a caught fault. The sweep now starts 80 mV above VREF, and a comparator that trips
+  above VREF gives a negative figure.
+- ``tools/sizing.py`` had no planned current for the comparator's devices and the old tail and
+  clamp currents, and CI stopped in ``make build``. The plan now follows the budget bench at 10 uA.

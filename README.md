@@ -160,7 +160,7 @@ current. These figures are on the extracted OTA.
 | OTA | Input pair | Mirror | Gain | GBW |
 |---|---|---|---|---|
 | toula_ota | 20/4 µm lvt | 48/4 µm lvt | 40.0 dB | 199 kHz |
-| minimum-length copy | 0.75/0.15 µm lvt | 0.525/0.35 µm lvt | 19.7 dB | 88 kHz |
+| minimum-length copy | 0.75/0.15 µm lvt | 4.2/0.35 µm lvt | 19.3 dB | 165 kHz |
 
 Over the corners and both ends of the output swing the drawn OTA gives 39.0 to 40.5 dB, short of
 its 46 dB aim (`doc/notes/ota_gain.rst`). Load regulation, which needs about 40 dB, is still met.
