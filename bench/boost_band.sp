@@ -2,7 +2,8 @@ TOULA dip comparator near its band: a slow 200 us load ramp
 .include ../spice/toula.spice
 
 * regulator for the ramp
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1

@@ -6,7 +6,11 @@ xota    lvin 0 lvbn lisense linp lvref lgate lsense toula_ota
 xboost  lvin 0 lvbn lsense linp lboostref lgate toula_boost
 xpass   lvin lgate lvout lisense toula_pass
 xmiller lgate lvout toula_miller
-xdiv    lvout lfb 0 toula_divider
+xdiv    lvout lfb 0 ltrim0 ltrim1 ltrim2 toula_divider
+* trim register at code 4, 10k drive
+rltrim0 ltrim0 0 10k
+rltrim1 ltrim1 0 10k
+rltrim2 ltrim2 lvout 10k
 xcout   lvout 0 toula_cout
 * route loads as in spice/toula_core.spice
 cw_gate   lgate 0 30f

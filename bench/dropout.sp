@@ -1,7 +1,8 @@
 TOULA dropout at 2 mA: supply ramped down
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 * up to the corner's supply, then down to 1.0 V over 300 us
 * A slow ramp stands in for a DC sweep, which jumps to a false operating point of the divider.

@@ -1,7 +1,8 @@
 TOULA function: power-up, then 10 uA, 1 mA and 2 mA plateaus
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 * supply and reference through their source impedances
 vsupply supply 0 pwl(0 0 10u {vdd})

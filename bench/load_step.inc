@@ -1,7 +1,8 @@
 * load step body, shared by load_step.sp, load_step_fast.sp and load_step_light.sp
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1

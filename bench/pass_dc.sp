@@ -14,7 +14,11 @@ risense isense isense_source 0.5
 * feedback divider
 vdivider divider_source 0 1.2
 rdivider divider_source divider_top 10
-xdivider divider_top feedback 0 toula_divider
+xdivider divider_top feedback 0 trim0 trim1 trim2 toula_divider
+* trim at code 4, 10k drive
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 divider_top 10k
 
 * Miller and output capacitors
 * The 1 Gohm shunts only give the current sources a DC path to ground.

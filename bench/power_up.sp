@@ -1,7 +1,8 @@
 TOULA power-up: 10 us supply ramp into a resistive load
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 * reference rises with the supply
 vsupply supply 0 pwl(0 0 10u {vdd})

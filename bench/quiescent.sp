@@ -1,7 +1,8 @@
 TOULA quiescent and ground current after power-up
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1

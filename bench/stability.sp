@@ -1,7 +1,8 @@
 TOULA loop stability, Middlebrook double injection between FB and INP
 .include ../spice/toula_core.spice
 
-xdut vin vref vout 0 fb inp toula_core
+xdut vin vref vout 0 fb inp trim0 trim1 trim2 toula_core
+.include trim_code.inc
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1
@@ -80,4 +81,5 @@ end
 .endc
 
 .param iload=10u
+.param code=4
 .end

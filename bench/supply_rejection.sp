@@ -1,7 +1,8 @@
 TOULA supply rejection at 2 mA
 .include ../spice/toula.spice
 
-xdut vin vref vout 0 toula
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+.include trim_code4.inc
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 1

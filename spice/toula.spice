@@ -2,6 +2,6 @@
 
 .include toula_core.spice
 
-.subckt toula VIN VREF VOUT VSS
-xcore VIN VREF VOUT VSS FB FB toula_core
+.subckt toula VIN VREF VOUT VSS TRIM0 TRIM1 TRIM2
+xcore VIN VREF VOUT VSS FB FB TRIM0 TRIM1 TRIM2 toula_core
 .ends toula

@@ -1,13 +1,13 @@
 * TOULA regulator with its feedback node split (FB from the divider, INP into the OTA)
 * The stability bench breaks the loop between FB and INP; toula.spice joins them.
 
-.subckt toula_core VIN VREF VOUT VSS FB INP
+.subckt toula_core VIN VREF VOUT VSS FB INP TRIM0 TRIM1 TRIM2
 xbias   VIN VSS VBN toula_bias
 xota    VIN VSS VBN ISENSE INP VREF GATE SENSE toula_ota
 xboost  VIN VSS VBN SENSE INP VREF GATE toula_boost
 xpass   VIN GATE VOUT ISENSE toula_pass
 xmiller GATE VOUT toula_miller
-xdiv    VOUT FB VSS toula_divider
+xdiv    VOUT FB VSS TRIM0 TRIM1 TRIM2 toula_divider
 xcout   VOUT VSS toula_cout
 
 * Estimated loads of the routes between cells, about 0.1 fF/um of met1/met2 over field with

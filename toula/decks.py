@@ -176,15 +176,24 @@ echo "done = 1"
 
 # divider, Miller and output capacitors, and the bias cell's supply current after power-up
 PASSIVE = HEADER + """
-* divider on its own, then driven from VOUT with FB held, then driven from FB with VOUT held
+* divider at code 4 on its own, then driven from VOUT with FB held, then driven from FB with VOUT held
 vtop top 0 dc 1.2
-xdivider top fb 0 toula_divider
+xdivider top fb 0 trim0 trim1 trim2 toula_divider
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 top 10k
 vtop_ac top_ac 0 dc 1.2 ac 1
 vfb_hold fb_ac 0 0.6
-xdivider_ac top_ac fb_ac 0 toula_divider
+xdivider_ac top_ac fb_ac 0 trim0_ac trim1_ac trim2_ac toula_divider
+rtrim0_ac trim0_ac 0 10k
+rtrim1_ac trim1_ac 0 10k
+rtrim2_ac trim2_ac top_ac 10k
 vtop_hold top_fb 0 1.2
 vfb_ac fb_driven 0 dc 0.6 ac 1
-xdivider_fb top_fb fb_driven 0 toula_divider
+xdivider_fb top_fb fb_driven 0 trim0_fb trim1_fb trim2_fb toula_divider
+rtrim0_fb trim0_fb 0 10k
+rtrim1_fb trim1_fb 0 10k
+rtrim2_fb trim2_fb top_fb 10k
 
 * Miller capacitor between a GATE and a VOUT level, driven from either side
 vgate miller_gate 0 dc {{vdd - 0.5}} ac 1

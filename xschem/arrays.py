@@ -28,6 +28,20 @@ model=pfet_01v8
 spiceprefix=X
 """
 
+# trim unit: res_xhigh_po_2p85, 7 um long, about 5k and a 5 mV step at VOUT
+TRIM_UNIT_LENGTH = 7
+CENTRING_LENGTH = 7.35
+
+FET_AREAS = """mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=%s
+spiceprefix=X"""
+
 
 # schematic lines
 def component(symbol, x, y, properties, mirror=0):
@@ -77,6 +91,41 @@ def resistor(unit, x, y, plus, minus, note):
     ]
 
 
+def segment(unit, x, y, plus, minus, note, length=None):
+    name = "R%d" % unit
+    properties = "name=%s L=%g model=res_xhigh_po_2p85 spiceprefix=X mult=1" % (name, length or TRIM_UNIT_LENGTH)
+    return [
+        component("sky130_fd_pr/res_xhigh_po_2p85.sym", x, y, properties),
+        label("l%sp" % name, x, y - 30, plus),
+        label("l%sm" % name, x, y + 30, minus),
+        label("l%sb" % name, x - 20, y, "VSS", mirror=0),
+        text(note, x + 60, y - 10),
+    ]
+
+
+def fet(symbol, model, name, x, y, drain, source, gate, body, width, fingers, note):
+    properties = "name=%s\nL=0.15\nW=%g\nnf=%d\n%s" % (name, width, fingers, FET_AREAS % model)
+    return [
+        component("sky130_fd_pr/%s.sym" % symbol, x, y, properties),
+        label("l%sg" % name, x - 20, y, gate, mirror=0),
+        # the pfet symbol has its source on top
+        label("l%sd" % name, x + 20, y + (30 if symbol.startswith("pfet") else -30), drain),
+        label("l%ss" % name, x + 20, y + (-30 if symbol.startswith("pfet") else 30), source),
+        label("l%sb" % name, x + 20, y, body),
+        text(note, x - 40, y + 60),
+    ]
+
+
+def switch(name, x, y, drain, source, gate, note):
+    return fet("nfet_01v8", "nfet_01v8", name, x, y, drain, source, gate, "VSS", 8, 2, note)
+
+
+# An nfet in the upper string would need a gate above VOUT, so the stand-in is a pfet at the
+# VOUT end with its gate on VSS, four times wider for about the same on-resistance.
+def dummy_switch(name, x, y, source, drain, note):
+    return fet("pfet_01v8", "pfet_01v8", name, x, y, drain, source, "VSS", source, 32, 4, note)
+
+
 # pass device
 lines = ports("VIN", "GATE", "VOUT", "ISENSE")
 for unit in range(1, 9):
@@ -109,11 +158,11 @@ for unit in range(1, 29):
 lines.append(text("28 units of 30 x 30 um, the kit's largest MIM: 50.9 pF", 0, 620))
 write("toula_cout", lines)
 
-# feedback divider
+# feedback divider with the output trim
 # xschem netlists in file order, so each row writes an upper unit then a lower one: R1 R5 R2 R6 ...
-upper = ["VOUT", "upper1", "upper2", "upper3", "FB"]
-lower = ["FB", "lower1", "lower2", "lower3", "VSS"]
-lines = ports("VOUT", "FB", "VSS")
+upper = ["top", "upper1", "upper2", "upper3", "upper4"]
+lower = ["FB", "lower1", "lower2", "lower3", "foot"]
+lines = ports("VOUT", "FB", "VSS", "TRIM0", "TRIM1", "TRIM2")
 for row in range(4):
     y = 100 * row
     lines += resistor(row + 1, 0, y, upper[row], upper[row + 1], "150k unit, 0.69 um wide for matching")
@@ -121,4 +170,27 @@ for row in range(4):
 for unit in (1, 2):
     lines += capacitor(unit, 1000 + 240 * (unit - 1), 0, 33, "FB", "VOUT", "half of Cff, 2 pF")
 lines.append(text("Cff top plate on FB, bottom plate (metal3) on VOUT", 1000, 110))
+
+# trim segments at the foot of the lower string: four, two and one unit, each shorted by a switch
+segments = [("foot", "tap2", 4, "TRIM2"), ("tap2", "tap1", 2, "TRIM1"), ("tap1", "VSS", 1, "TRIM0")]
+unit = 9
+for index, (top, bottom, count, bit) in enumerate(segments):
+    x = 500 + 360 * index
+    nodes = [top] + ["%s_%d" % (bit.lower(), step) for step in range(1, count)] + [bottom]
+    for step in range(count):
+        lines += segment(unit, x, 500 + 100 * step, nodes[step], nodes[step + 1],
+                         "5k trim unit, xhigh_po like the strings" if step == 0 else "trim unit")
+        unit += 1
+    lines += switch("MS%d" % count, x + 180, 500, top, bottom, bit, "shorts %d unit%s, under 0.25k at ss_hot"
+                    % (count, "s" if count > 1 else ""))
+
+# upper string, always in: three trim units for the 15k that code 4 leaves below,
+# and one piece that puts code 4 on 1.2 V at the trim load at tt
+chain = ["upper4", "keep1", "keep2", "keep3"]
+for step in range(3):
+    lines += segment(unit, 0, 500 + 100 * step, chain[step], chain[step + 1], "always in, matches code 4's three units")
+    unit += 1
+lines += segment(unit, 0, 800, "keep3", "FB", "centring piece, loop sits 6 mV low at tt",
+                 length=CENTRING_LENGTH)
+lines += dummy_switch("MD", -360, 500, "VOUT", "top", "stands in for the code 4 switch")
 write("toula_divider", lines)
