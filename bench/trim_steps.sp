@@ -10,7 +10,7 @@ vrefsrc refsrc 0 pwl(0 0 10u 0.6)
 rref refsrc vref 20k
 
 * trim load, from after the supply ramp
-iload vout 0 pwl(0 0 15u 0 20u 50u)
+iload vout 0 pwl(0 0 15u 0 20u 150u)
 
 * code 4 from reset, down one code each 5 us from 60 us, then codes 0 to 7 from 75 us
 * Code 0 holds 20 us and every other code 15 us, so each plateau settles to within 0.05 mV.
@@ -24,7 +24,7 @@ vlevel2 level2 0 pwl(0 1 60.004u 1 60.006u 0 140.004u 0 140.006u 1)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
-tran 20n 200u
+tran 100n 200u
 
 * last 4 us of each code
 meas tran vout_reset avg v(vout) from=56u to=60u

@@ -30,7 +30,7 @@ spiceprefix=X
 
 # trim unit: res_xhigh_po_2p85, 7 um long, about 5k and a 5 mV step at VOUT
 TRIM_UNIT_LENGTH = 7
-CENTRING_LENGTH = 7.35
+CENTRING_LENGTH = 9.2
 
 FET_AREAS = """mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

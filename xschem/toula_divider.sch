@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 0 670 0 1 {name=lR18p lab=keep2}
 C {devices/lab_pin.sym} 0 730 0 1 {name=lR18m lab=keep3}
 C {devices/lab_pin.sym} -20 700 0 0 {name=lR18b lab=VSS}
 T {always in, matches code 4's three units} 60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 800 0 0 {name=R19 L=7.35 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 800 0 0 {name=R19 L=9.2 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 1 {name=lR19p lab=keep3}
 C {devices/lab_pin.sym} 0 830 0 1 {name=lR19m lab=FB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lR19b lab=VSS}
