@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout pictures plots tables sizing model records test pytest signoff crossings clean
+.PHONY: all typical build netlists layout pictures plots tables sizing model records trim_record test pytest signoff crossings clean
 
 all: typical
 
@@ -69,6 +69,16 @@ records: netlists layout
 	$(RECORDS_COMMAND) >build/records/log.txt 2>&1; status=$$?; cat build/records/log.txt; \
 	$(PYTHON) tools/model_records.py --folder build/records/signoff --command "$(RECORDS_COMMAND)" \
 	  --date "$$date" --seconds $$(( $$(date +%s) - start )) --status $$status --output runs/model_records.md
+
+# the production trim on 30 simulated dies at four corners, written to runs/trim.md
+TRIM_COMMAND := signoff sim signoff/toula.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/trim/signoff
+
+trim_record: netlists layout
+	@mkdir -p build/trim
+	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
+	$(TRIM_COMMAND) >build/trim/log.txt 2>&1; status=$$?; cat build/trim/log.txt; \
+	$(PYTHON) tools/trim_record.py --folder build/trim/signoff --command "$(TRIM_COMMAND)" \
+	  --date "$$date" --seconds $$(( $$(date +%s) - start )) --status $$status --output runs/trim.md
 
 test: pytest signoff
 
