@@ -190,7 +190,7 @@ chain = ["upper4", "keep1", "keep2", "keep3"]
 for step in range(3):
     lines += segment(unit, 0, 500 + 100 * step, chain[step], chain[step + 1], "always in, matches code 4's three units")
     unit += 1
-lines += segment(unit, 0, 800, "keep3", "FB", "centring piece, loop sits 6 mV low at tt",
+lines += segment(unit, 0, 800, "keep3", "FB", "centring piece, code 4 on 1.2 V at 150 uA at tt",
                  length=CENTRING_LENGTH)
 lines += dummy_switch("MD", -360, 500, "VOUT", "top", "stands in for the code 4 switch")
 write("toula_divider", lines)

@@ -168,7 +168,7 @@ C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 800 0 0 {name=R19 L=9.2 model=res_xhigh
 C {devices/lab_pin.sym} 0 770 0 1 {name=lR19p lab=keep3}
 C {devices/lab_pin.sym} 0 830 0 1 {name=lR19m lab=FB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lR19b lab=VSS}
-T {centring piece, loop sits 6 mV low at tt} 60 790 0 0 0.2 0.2 {}
+T {centring piece, code 4 on 1.2 V at 150 uA at tt} 60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -360 500 0 0 {name=MD
 L=0.15
 W=32
