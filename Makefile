@@ -80,6 +80,17 @@ trim_record: netlists layout
 	$(PYTHON) tools/trim_record.py --folder build/trim/signoff --command "$(TRIM_COMMAND)" \
 	  --date "$$date" --seconds $$(( $$(date +%s) - start )) --status $$status --output runs/trim.md
 
+# every ordered pair of trim codes at three loads and four corners, outside CI, written to runs/trim_sweep.md
+TRIM_SWEEP_COMMAND := signoff sim signoff/toula.toml trim_sweep --corner tt,ss_cold,ss_hot,ff_hot --at iload=0,10u,2m -j 3 --out build/trim_sweep/signoff
+
+.PHONY: trim_sweep
+trim_sweep: netlists layout
+	@mkdir -p build/trim_sweep
+	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
+	$(TRIM_SWEEP_COMMAND) >build/trim_sweep/log.txt 2>&1; status=$$?; cat build/trim_sweep/log.txt; \
+	$(PYTHON) tools/trim_sweep.py --folder build/trim_sweep/signoff --command "$(TRIM_SWEEP_COMMAND)" \
+	  --date "$$date" --seconds $$(( $$(date +%s) - start )) --status $$status --output runs/trim_sweep.md
+
 test: pytest signoff
 
 pytest:
@@ -98,7 +109,7 @@ clean:
 
 # block benches and short regulator benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_low_rc ff_cold_high_rc
-CROSSING_BENCHES := bias_startup ota_clamp pass_dc function stability load_step long_settle boost_trip boost_rest boost_band
+CROSSING_BENCHES := bias_startup ota_clamp pass_dc function stability load_step long_settle boost_trip boost_rest boost_band trim_steps
 
 crossings: netlists
 	@mkdir -p build/crossings

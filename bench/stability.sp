@@ -24,14 +24,18 @@ save v(vout) v(inp) v(fb) v(xdut.vbn) i(vprobe)
 * The divider's voltage-dependent resistors lead ngspice astray now and then, at a different
 * sample for each way of searching: to a false operating point, or to one whose small-signal
 * matrix carries no loop gain at all (the OTA's tail does not follow INP). The first search steps
-* the sources alone, in 100 fixed steps, and the second is ngspice's own.
+* the sources alone, in 100 fixed steps, and the second is ngspice's own. The third ramps the
+* supplies over 20 us in a transient, as a power-up does; ff with high R and C at -20 C needed it.
 option srcsteps=100
 optran 0 0 1 100n 10u 0
 let searches = 0
 let usable = 0
-while searches < 2 & usable = 0
+while searches < 3 & usable = 0
   if searches = 1
     optran 1 0 1 100n 10u 0
+  end
+  if searches = 2
+    optran 0 0 0 100n 100u 20u
   end
   op
   let vbn_v = v(xdut.vbn)
