@@ -2,9 +2,10 @@
 
 `include "disciplines.vams"
 
-module toula(VIN, VREF, VOUT, VSS);
+module toula(VIN, VREF, VOUT, VSS, TRIM0, TRIM1, TRIM2);
     inout VIN, VREF, VOUT, VSS;
-    electrical VIN, VREF, VOUT, VSS;
+    input TRIM0, TRIM1, TRIM2;
+    electrical VIN, VREF, VOUT, VSS, TRIM0, TRIM1, TRIM2;
 
     // Internal nodes are in lower case, because ngspice looks up v(ndut#gate) in lower case.
     electrical gate, fb, lag;
@@ -37,12 +38,16 @@ module toula(VIN, VREF, VOUT, VSS);
 
     // Miller capacitor, divider, output capacitor
     parameter real cc = 11.8e-12 from [0:inf);
-    parameter real rtop = 600e3 from (0:inf);
-    parameter real rbot = 600e3 from (0:inf);
+    parameter real rtop = 621e3 from (0:inf);
+    parameter real rbot = 599e3 from (0:inf);
     parameter real cff = 4.0e-12 from [0:inf);
     parameter real cout = 50.9e-12 from [0:inf);
     parameter real cfb = 0.53e-12 from [0:inf);
     parameter real cvout = 0.54e-12 from [0:inf);
+
+    // output trim: segments of 1, 2 and 4 units under rbot, each with its shorting switch
+    parameter real trim_unit = 5.06e3 from (0:inf);
+    parameter real trim_switch = 0.18e3 from (0:inf);
 
     // dip comparator
     parameter real pull_max = 24e-6 from [0:inf);
@@ -53,6 +58,7 @@ module toula(VIN, VREF, VOUT, VSS);
     parameter real tau_pull = 27e-9 from (0:inf);
 
     real vsg, vsd, drive, ipass, ireplica, isense, itail, iota, ramp, ipull;
+    real on0, on1, on2, rlower;
 
     analog begin
         // pass device: square of a softplus, exponential below vth and square law above
@@ -83,10 +89,19 @@ module toula(VIN, VREF, VOUT, VSS);
         // Miller capacitor
         I(gate, VOUT) <+ cc * ddt(V(gate, VOUT));
 
+        // trim switches
+        // Each switch turns on smoothly as its bit passes half of VOUT, the register's supply, so
+        // that the model has no event. The bits only steer the switches and draw no current.
+        on0 = 0.5 * (1 + tanh((V(TRIM0, VSS) - 0.5 * V(VOUT, VSS)) / 0.05));
+        on1 = 0.5 * (1 + tanh((V(TRIM1, VSS) - 0.5 * V(VOUT, VSS)) / 0.05));
+        on2 = 0.5 * (1 + tanh((V(TRIM2, VSS) - 0.5 * V(VOUT, VSS)) / 0.05));
+        rlower = rbot + 1 / (1 / trim_unit + on0 / trim_switch) + 1 / (1 / (2 * trim_unit) + on1 / trim_switch)
+                 + 1 / (1 / (4 * trim_unit) + on2 / trim_switch);
+
         // divider with Cff across the upper string, output capacitor, and what the blocks add to
         // ground at FB (divider, OTA and comparator inputs) and at VOUT (plates and pass drain)
         I(VOUT, fb) <+ V(VOUT, fb) / rtop + cff * ddt(V(VOUT, fb));
-        I(fb, VSS) <+ V(fb, VSS) / rbot + cfb * ddt(V(fb, VSS));
+        I(fb, VSS) <+ V(fb, VSS) / rlower + cfb * ddt(V(fb, VSS));
         I(VOUT, VSS) <+ (cout + cvout) * ddt(V(VOUT, VSS));
 
         // dip comparator: VREF - FB behind a first-order lag, 1 S against tau_pull farads, then a

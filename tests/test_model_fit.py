@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from toula import fit
+from toula import fit, model
 from toula.measure import MeasureError
 from toula.waves import read_wrdata
 
@@ -62,6 +62,66 @@ def test_comparator_and_lag_fits_return_known_parameters():
     pulls = [fit.lagged_pull(time, 2e-6, 0.0, step, 30e-9, static) for step in steps]
     lag, _ = fit.fit_lag(time, pulls, 2e-6, steps, static)
     assert lag["tau_pull"] == pytest.approx(30e-9, rel=0.1)
+
+
+def trim_lower(rbot=600e3, unit=5e3, switch=170.0):
+    return np.array([rbot + fit.trim_segments(code, unit, switch) for code in range(8)])
+
+
+def test_trim_segments_follow_the_bits():
+    assert fit.trim_segments(0, 5e3, 170) == pytest.approx(35e3)
+    assert fit.trim_segments(1, 5e3, 170) == pytest.approx(30e3 + 1 / (1 / 5e3 + 1 / 170))
+    assert fit.trim_segments(4, 5e3, 170) == pytest.approx(15e3 + 1 / (1 / 20e3 + 1 / 170))
+
+
+def test_trim_fit_returns_known_parameters():
+    fitted, rms = fit.fit_trim(trim_lower())
+    assert fitted["rbot"] == pytest.approx(600e3, rel=1e-4)
+    assert fitted["trim_unit"] == pytest.approx(5e3, rel=0.01)
+    assert fitted["trim_switch"] == pytest.approx(170, rel=0.02)
+    assert rms < 1e-6
+
+
+def test_trim_fit_refuses_a_false_divider():
+    lower = trim_lower()
+    swapped = [code & 1 | (code >> 1 & 1) << 2 | (code >> 2 & 1) << 1 for code in range(8)]
+    for data in (lower[::-1], lower[swapped], lower[:7], np.where(np.arange(8) == 3, np.nan, lower)):
+        with pytest.raises(fit.FitError):
+            fit.fit_trim(data)
+
+
+def pwl_level(line, moment):
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return np.interp(moment, np.array(words[0::2], float), np.array(words[1::2], float))
+
+
+def test_trim_register_holds_each_code_over_its_window():
+    lines = model.trim_levels().splitlines()
+    assert [line.split()[0] for line in lines] == ["vlevel0", "vlevel1", "vlevel2"]
+    for code in model.TRIM_CODES:
+        end = model.TRIM_FIRST_END + code * model.TRIM_HOLD
+        for moment in (end - model.TRIM_WINDOW, end - 1e-9):
+            assert sum(round(pwl_level(lines[bit], moment)) << bit for bit in range(3)) == code
+
+
+def trim_table(path, stop):
+    time = np.arange(0, stop, 100e-9)
+    code = np.clip(np.floor((time - model.TRIM_FIRST_END - 50e-9) / model.TRIM_HOLD) + 1, 0, 7)
+    vout = 1.18 + 0.005 * code
+    np.savetxt(path, np.column_stack((time, vout)), header="time vout", comments="")
+
+
+def test_trim_plateaus_are_read_at_each_code(tmp_path):
+    stop = model.TRIM_FIRST_END + 7 * model.TRIM_HOLD
+    trim_table(tmp_path / "trim.txt", stop + 50e-9)
+    levels = model.trim_vout(tmp_path, "trim.txt", "test")
+    assert levels == pytest.approx([1.18 + 0.005 * code for code in range(8)], abs=1e-9)
+
+    trim_table(tmp_path / "short.txt", stop - 5e-6)
+    with pytest.raises(MeasureError):
+        model.trim_vout(tmp_path, "short.txt", "test")
+    with pytest.raises(MeasureError):
+        model.trim_vout(tmp_path, "absent.txt", "test")
 
 
 def test_a_curve_that_is_not_the_model_is_refused():

@@ -174,14 +174,36 @@ echo "done = 1"
 .end
 """
 
+# divider at one code, its top at 1.2 V and its bits tied as the register drives them
+DIVIDER_CODE = """vcode{code} top_code{code} 0 1.2
+xdivider_code{code} top_code{code} fb_code{code} 0 trim0_code{code} trim1_code{code} trim2_code{code} toula_divider
+rtrim0_code{code} trim0_code{code} {tie0} 10k
+rtrim1_code{code} trim1_code{code} {tie1} 10k
+rtrim2_code{code} trim2_code{code} {tie2} 10k
+"""
+
+DIVIDER_READ = """let fb_op = v(fb_code{code})
+let current_op = -i(vcode{code})
+echo "fb_code{code} = $&fb_op"
+echo "divider_current_code{code} = $&current_op"
+"""
+
+TRIM_CODES = range(8)
+
+
+def divider_codes():
+    lines = []
+    for code in TRIM_CODES:
+        ties = {f"tie{bit}": f"top_code{code}" if code >> bit & 1 else "0" for bit in range(3)}
+        lines.append(DIVIDER_CODE.format(code=code, **ties))
+    return "".join(lines)
+
+
 # divider, Miller and output capacitors, and the bias cell's supply current after power-up
 PASSIVE = HEADER + """
-* divider at code 4 on its own, then driven from VOUT with FB held, then driven from FB with VOUT held
-vtop top 0 dc 1.2
-xdivider top fb 0 trim0 trim1 trim2 toula_divider
-rtrim0 trim0 0 10k
-rtrim1 trim1 0 10k
-rtrim2 trim2 top 10k
+* divider at each trim code on its own
+""" + divider_codes() + """
+* divider at code 4, driven from VOUT with FB held, then driven from FB with VOUT held
 vtop_ac top_ac 0 dc 1.2 ac 1
 vfb_hold fb_ac 0 0.6
 xdivider_ac top_ac fb_ac 0 trim0_ac trim1_ac trim2_ac toula_divider
@@ -212,13 +234,10 @@ vbias_supply bias_vin 0 pwl(0 0 10u {{vdd}})
 xbias bias_vin 0 vbn toula_bias
 
 .control
-save i(vtop) v(fb) i(vfb_hold) i(vtop_ac) i(vfb_ac) i(vmiller_out) i(vmiller_ac) i(vcout) i(vbias_supply) v(vbn)
+save """ + " ".join(f"v(fb_code{code}) i(vcode{code})" for code in TRIM_CODES) + """
+save i(vfb_hold) i(vtop_ac) i(vfb_ac) i(vmiller_out) i(vmiller_ac) i(vcout) i(vbias_supply) v(vbn)
 op
-let fb_op = v(fb)
-let divider_current = -i(vtop)
-echo "fb_divider = $&fb_op"
-echo "divider_current = $&divider_current"
-ac lin 1 100k 100k
+""" + "".join(DIVIDER_READ.format(code=code) for code in TRIM_CODES) + """ac lin 1 100k 100k
 let omega = 2 * pi * frequency
 let cff = abs(imag(i(vfb_hold))) / omega
 let cc = abs(imag(i(vmiller_out))) / omega
@@ -250,15 +269,58 @@ TRANSISTOR_STEP = HEADER + """.param edge=5u
 .end
 """
 
-# the fitted model in place of the regulator
-MODEL_HEADER = """{title}
+# VOUT at the trim load over the eight codes, as in bench/trim_steps.sp but from code 0 at power-up
+# and one code up at each step; {levels} holds the register's level sources
+TRIM_STIMULUS = """.include {root}/bench/trim_register.inc
+{levels}
+vsupply supply 0 pwl(0 0 10u {{vdd}})
+rsupply supply vin 1
+vrefsrc refsrc 0 pwl(0 0 10u 0.6)
+rref refsrc vref 20k
+iload vout 0 pwl(0 0 15u 0 20u 150u)
+"""
+
+TRIM_TABLE = """let vout = v(vout)
+linearize vout
+""" + TABLE_SETTINGS + """wrdata {table} vout
+echo "done = 1"
+.endc
+.end
+"""
+
+# the transistors over the trim codes
+TRANSISTOR_TRIM = HEADER + """.include {root}/spice/toula.spice
+
+xdut vin vref vout 0 trim0 trim1 trim2 toula
+""" + TRIM_STIMULUS + """
+.control
+save v(vout) v(xdut.xcore.vbn)
+tran 100n {stop}
+meas tran vbn avg v(xdut.xcore.vbn) from={bias_from} to={stop}
+echo "vbn = $&vbn"
+""" + TRIM_TABLE
+
+# the fitted model in place of the regulator, its trim bits left to the deck
+MODEL_DEVICE = """{title}
 .param vdd={vdd}
 
 .model toula_fit toula
 {parameters}
 
-ndut vin vref vout 0 toula_fit
+ndut vin vref vout 0 trim0 trim1 trim2 toula_fit
 """
+
+# the same at code 4, driven by the register as in the benches
+MODEL_HEADER = MODEL_DEVICE + """.include {root}/bench/trim_code4.inc
+"""
+
+# the model over the trim codes
+MODEL_TRIM = MODEL_DEVICE + TRIM_STIMULUS + """
+.control
+pre_osdi {osdi}
+save v(vout)
+tran 100n {stop}
+""" + TRIM_TABLE
 
 # the model's load step, with the stimulus of bench/load_step.inc
 MODEL_STEP = MODEL_HEADER + """.param edge={edge}

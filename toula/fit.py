@@ -258,3 +258,49 @@ def fit_lag(time, pulls, start, steps, static):
     if not rms < 0.15:
         raise FitError(f"lag: rms residual {rms:.3g} of the final current")
     return {"tau_pull": tau}, rms
+
+
+# divider and output trim
+
+TRIM_UNITS = (1, 2, 4)
+
+
+def trim_segments(code, unit, switch):
+    """The trim segments at the foot of the lower string: TRIM0, TRIM1 and TRIM2 short 1, 2 and 4
+    units through a switch of resistance switch."""
+    total = 0.0
+    for bit, units in enumerate(TRIM_UNITS):
+        total += 1 / (1 / (units * unit) + (code >> bit & 1) / switch)
+    return total
+
+
+def fit_trim(lower, reference=4):
+    """trim_unit, trim_switch and rbot, the lower string above the segments, from the lower string's
+    resistance at each of the eight codes in order.
+
+    The unit and the switch come from the steps against the reference code, and rbot then makes the
+    reference code exact, so that the model's divider there is the one the other benches run.
+    """
+    lower = np.asarray(lower, float)
+    if lower.shape != (2 ** len(TRIM_UNITS),) or not np.all(np.isfinite(lower)) or not np.all(lower > 0):
+        raise FitError(f"the lower string needs a positive, finite resistance at each of the eight codes, not {lower}")
+    steps = lower - lower[reference]
+    span = lower[0] - lower[-1]
+    if not span > 0:
+        raise FitError(f"the lower string is {-span:.4g} ohm shorter at code 0 than at code 7")
+    unit_start = span / (sum(TRIM_UNITS) - 0.1)
+    switch_start = max(unit_start - (lower[0] - lower[1]), unit_start / 100)
+
+    def residual(p):
+        unit, switch = p
+        segments = np.array([trim_segments(code, unit, switch) for code in range(len(lower))])
+        return (segments - trim_segments(reference, unit, switch) - steps) / unit_start
+
+    result = least_squares(residual, [unit_start, switch_start], bounds=([1e-3, 1e-6], [np.inf, np.inf]),
+                           x_scale=[unit_start, switch_start])
+    rms = _check(result, "trim", 0.01)
+    unit, switch = result.x
+    rbot = lower[reference] - trim_segments(reference, unit, switch)
+    if not rbot > 0:
+        raise FitError(f"trim: the lower string above the segments comes out at {rbot:.4g} ohm")
+    return {"rbot": rbot, "trim_unit": unit, "trim_switch": switch}, rms

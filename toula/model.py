@@ -11,8 +11,8 @@ import numpy as np
 
 from . import decks
 from .fit import (COMPARATOR_NAMES, clamped, fit_clamp, fit_comparator, fit_lag, fit_ota, fit_pass_drain, fit_pass_gate, fit_tail,
-                  pass_drain_factor, read_figures)
-from .measure import MeasureError, undershoot
+                  fit_trim, pass_drain_factor, read_figures)
+from .measure import MeasureError, check_regulated, plateau, undershoot
 from .post import FALL_START, RISE_START, STEP_NAMES
 from .waves import read_wrdata
 
@@ -26,10 +26,18 @@ LIGHT_LOAD = 10e-6
 FB_STEPS_V = (0.03, 0.06)
 FB_STEP_START = 2.0025e-6
 
+# trim run: code 0 from power-up to TRIM_FIRST_END, then one code up every TRIM_HOLD; each code is
+# read over the last TRIM_WINDOW of its plateau
+TRIM_CODES = decks.TRIM_CODES
+TRIM_FIRST_END = 60e-6
+TRIM_HOLD = 15e-6
+TRIM_WINDOW = 4e-6
+TRIM_EDGE = 2e-9
+
 # Model parameters in the order of model/toula.va; each is printed as a figure.
 PARAMETERS = ("ibias", "tail_fixed", "tail_gain", "vlin", "vos", "rota", "vsg_bal", "cota",
               "ispec", "vth", "nvt", "lambda", "vknee", "cgs", "cgd", "replica", "clamp", "clamp_sharpness",
-              "cc", "rtop", "rbot", "cff", "cfb", "cout", "cvout",
+              "cc", "rtop", "rbot", "cff", "cfb", "cout", "cvout", "trim_unit", "trim_switch",
               "pull_max", "trip", "trip_slope", "pull_span", "pull_exponent", "tau_pull")
 
 
@@ -154,13 +162,19 @@ def characterise(site):
 
     # divider, capacitors and bias
     log = simulate(folder, "passive", deck_text(decks.PASSIVE, site, "TOULA model: divider, capacitors, bias"))
-    figures = read_figures(log, ("fb_divider", "divider_current", "cff", "cc", "cout", "cdivider_top", "cdivider_fb",
-                                 "cmiller_out", "ibias", "vbn"))
+    divider_names = [f"{kind}_code{code}" for code in TRIM_CODES for kind in ("fb", "divider_current")]
+    figures = read_figures(log, divider_names + ["cff", "cc", "cout", "cdivider_top", "cdivider_fb", "cmiller_out",
+                                                 "ibias", "vbn"])
     check_vbn(figures["vbn"], "bias run")
-    if not (0.5 < figures["fb_divider"] < 0.7 and figures["divider_current"] > 0):
-        raise BenchError(f"divider at a false point: FB {figures['fb_divider']:.4g} V")
-    parameters["rtop"] = (1.2 - figures["fb_divider"]) / figures["divider_current"]
-    parameters["rbot"] = figures["fb_divider"] / figures["divider_current"]
+    lower = []
+    for code in TRIM_CODES:
+        fb, current = figures[f"fb_code{code}"], figures[f"divider_current_code{code}"]
+        if not (0.5 < fb < 0.7 and current > 0):
+            raise BenchError(f"divider at a false point at code {code}: FB {fb:.4g} V")
+        lower.append(fb / current)
+    parameters["rtop"] = (1.2 - figures["fb_code4"]) / figures["divider_current_code4"]
+    fitted, residuals["trim"] = fit_trim(lower)
+    parameters.update(fitted)
     for name in ("cff", "cc", "cout", "ibias"):
         parameters[name] = figures[name]
 
@@ -207,7 +221,39 @@ def model_card(parameters):
 
 
 def model_text(template, site, title, parameters, osdi, **values):
-    return template.format(title=title, vdd=site["vdd"], parameters=model_card(parameters), osdi=osdi, **values)
+    return template.format(title=title, vdd=site["vdd"], parameters=model_card(parameters), osdi=osdi, root=ROOT,
+                           **values)
+
+
+def trim_levels():
+    """The register's level sources: each bit's edge takes TRIM_EDGE, and TRIM1 and TRIM2 follow
+    TRIM0 by one and two edges, as a register's outputs skew."""
+    lines = []
+    for bit in range(3):
+        points = ["0 0"]
+        for code in TRIM_CODES[1:]:
+            before, after = (code - 1) >> bit & 1, code >> bit & 1
+            if before != after:
+                change = TRIM_FIRST_END + (code - 1) * TRIM_HOLD + bit * TRIM_EDGE
+                points += [f"{change:.9g} {before}", f"{change + TRIM_EDGE:.9g} {after}"]
+        lines.append(f"vlevel{bit} level{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def trim_values(table):
+    stop = TRIM_FIRST_END + TRIM_CODES[-1] * TRIM_HOLD
+    return {"levels": trim_levels(), "stop": f"{stop:.9g}", "bias_from": f"{stop - 10e-6:.9g}", "table": table}
+
+
+def trim_vout(folder, table, what):
+    """VOUT at the end of each code's plateau."""
+    data = read_wrdata(folder / table, ("vout",))
+    levels = []
+    for code in TRIM_CODES:
+        end = TRIM_FIRST_END + code * TRIM_HOLD
+        levels.append(plateau(data["x"], data["vout"], end - TRIM_WINDOW, end, f"{what} at code {code}"))
+        check_regulated(levels[-1], f"{what} VOUT at code {code}")
+    return levels
 
 
 def prepare(site):
@@ -226,6 +272,15 @@ def step_undershoot(folder, table):
     return undershoot(data["x"], data["vout"], RISE_START, RISE_START + edge, FALL_START)
 
 
+def abandon(run):
+    """Stop a run that is still going, and close its log."""
+    _, process, log = run
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
+
+
 def main():
     began = time.monotonic()
     try:
@@ -233,25 +288,35 @@ def main():
         folder = site["folder"]
         osdi = prepare(site)
 
-        # the transistors' step runs beside the block runs
-        transistors = start(folder, "transistor_step",
-                            deck_text(decks.TRANSISTOR_STEP, site, "TOULA load step, transistors"))
+        # the transistors' load step and trim codes run beside the block runs
+        background = [start(folder, "transistor_step",
+                            deck_text(decks.TRANSISTOR_STEP, site, "TOULA load step, transistors")),
+                      start(folder, "transistor_trim",
+                            deck_text(decks.TRANSISTOR_TRIM, site, "TOULA trim codes, transistors",
+                                      **trim_values("transistor_trim.txt")))]
         try:
             parameters, residuals = characterise(site)
-        except BaseException:
-            transistors[1].kill()
-            transistors[1].wait()
-            transistors[2].close()
-            raise
-        finish(folder, transistors)
-        transistor_dip = step_undershoot(folder, "load_step.txt")
-        (folder / "load_step.txt").rename(folder / "transistor_step.txt")
 
-        model_deck = model_text(decks.MODEL_STEP, site, "TOULA load step, model", parameters, osdi,
-                                edge="5u", heavy="2m")
-        log = simulate(folder, "model_step", model_deck)
-        read_figures(log, ())
-        model_dip = step_undershoot(folder, "load_step.txt")
+            model_deck = model_text(decks.MODEL_TRIM, site, "TOULA trim codes, model", parameters, osdi,
+                                    **trim_values("model_trim.txt"))
+            read_figures(simulate(folder, "model_trim", model_deck), ())
+            model_codes = trim_vout(folder, "model_trim.txt", "model")
+
+            finish(folder, background[0])
+            transistor_dip = step_undershoot(folder, "load_step.txt")
+            (folder / "load_step.txt").rename(folder / "transistor_step.txt")
+
+            model_deck = model_text(decks.MODEL_STEP, site, "TOULA load step, model", parameters, osdi,
+                                    edge="5u", heavy="2m")
+            read_figures(simulate(folder, "model_step", model_deck), ())
+            model_dip = step_undershoot(folder, "load_step.txt")
+
+            log = finish(folder, background[1])
+            check_vbn(read_figures(log, ("vbn",))["vbn"], "transistors' trim run")
+            transistor_codes = trim_vout(folder, "transistor_trim.txt", "transistors'")
+        finally:
+            for run in background:
+                abandon(run)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -259,6 +324,11 @@ def main():
     print(f"undershoot_error_pct = {abs(model_dip - transistor_dip) / transistor_dip * 100:.6g}")
     print(f"model_undershoot_mv = {model_dip * 1e3:.6g}")
     print(f"undershoot_mv = {transistor_dip * 1e3:.6g}")
+    errors = [abs(model - transistors) for model, transistors in zip(model_codes, transistor_codes)]
+    print(f"trim_model_error_mv = {max(errors) * 1e3:.6g}")
+    for code, (model, transistors) in enumerate(zip(model_codes, transistor_codes)):
+        print(f"model_vout_code{code}_v = {model:.6g}")
+        print(f"vout_code{code}_v = {transistors:.6g}")
     for name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
     for name, value in residuals.items():
