@@ -1,4 +1,5 @@
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -110,3 +111,197 @@ def test_flat_supply_trace_gives_no_undershoot(tmp_path):
                 {"x": time, "vout": np.full_like(time, 1.8), "edge": np.full_like(time, 5e-6)})
     with pytest.raises(MeasureError, match="not regulating"):
         post.load_step(tmp_path)
+
+
+# trim code changes
+
+LEVEL_STEP = 0.005
+SETTLE_TAU = 1e-6
+WRITE_TIMES = [50e-6 + 20e-6 * index for index in range(11)]
+
+
+def code_level(code):
+    return 1.18 + LEVEL_STEP * code
+
+
+def code_trace(time, codes, times, skew=2e-9, edge=2e-9):
+    """Register levels as the decks drive them: each bit a 2 ns ramp, TRIM1 and TRIM2 later by skew."""
+    code = np.zeros_like(time)
+    for bit in range(3):
+        level = np.full_like(time, float((codes[0] >> bit) & 1))
+        for start, old, new in zip(times, codes[:-1], codes[1:]):
+            before, after = (old >> bit) & 1, (new >> bit) & 1
+            if before != after:
+                begin = start + skew * bit
+                ramp = np.clip((time - begin) / edge, 0, 1)
+                level = np.where(time >= begin, before + (after - before) * ramp, level)
+        code += level * 2 ** bit
+    return code
+
+
+def bump(time, centre, height, width=0.3e-6):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+def change_table(folder, name, codes, times, stop, offsets=None, pulls=None, dips=None, vout_scale=1.0):
+    """VOUT settles exponentially after each write from an offset above its new level.
+
+    offsets, pulls and dips map a write's index to VOUT's offset at the write (volts), the pull-down's
+    peak and FB's dip below VREF; a write without an offset starts from its old level.
+    """
+    offsets, pulls, dips = offsets or {}, pulls or {}, dips or {}
+    edges = [start + 2e-9 * step for start in times for step in range(4)]
+    time = np.unique(np.round(np.concatenate((np.arange(0, stop, 20e-9), edges)), 12))
+    vout = np.full_like(time, code_level(codes[0]))
+    pull = np.full_like(time, 0.1e-9)
+    below = np.full_like(time, 1e-3)
+    for index, (start, old, new) in enumerate(zip(times, codes[:-1], codes[1:])):
+        settled = np.round(start + 6e-9, 12)
+        offset = offsets.get(index, code_level(old) - code_level(new))
+        after = time >= settled
+        vout[after] = code_level(new) + offset * np.exp(-(time[after] - settled) / SETTLE_TAU)
+        pull += bump(time, start + 2e-6, pulls.get(index, 0.0))
+        below += bump(time, start + 1e-6, dips.get(index, 0.0))
+    write_table(folder / name, "time", {"x": time, "vout": vout * vout_scale, "fb": 0.6 - below,
+                                        "vref": np.full_like(time, 0.6), "code": code_trace(time, codes, times),
+                                        "pull": pull})
+
+
+def trim_change_table(folder, **settings):
+    codes = [4] + [pair[1] for pair in post.SINGLE_STEPS] + [post.JUMP[1]]
+    change_table(folder, "trim_change.txt", codes, WRITE_TIMES, 280e-6, **settings)
+
+
+def settle_time(offset, band):
+    return SETTLE_TAU * np.log(abs(offset) / band) if abs(offset) > band else 0.0
+
+
+@pytest.mark.parametrize("early, late", [(0.024, 0.018), (0.018, 0.024)])
+def test_trim_change_post_reads_known_steps_and_jump(tmp_path, early, late):
+    # step 1 goes up (5 to 6) and overshoots, step 3 goes down (7 to 6) and undershoots
+    offsets = {1: early, 3: -late, 10: 0.004}
+    pulls = {2: 20e-9 if early > late else 30e-9, 6: 30e-9 if early > late else 20e-9, 10: 200e-9}
+    dips = {4: 3e-3, 10: 12e-3}
+    trim_change_table(tmp_path, offsets=offsets, pulls=pulls, dips=dips)
+    figures = post.trim_change(tmp_path)
+    worst = max(early, late)
+    assert figures["pull_step_na"] == pytest.approx(30.1, abs=0.05)
+    assert figures["pull_jump_na"] == pytest.approx(200.1, abs=0.05)
+    assert figures["step_overshoot_mv"] == pytest.approx(early * 1e3, abs=0.01)
+    assert figures["step_undershoot_mv"] == pytest.approx(late * 1e3, abs=0.01)
+    assert figures["settle_step_us"] == pytest.approx(settle_time(worst, 0.01 * code_level(6)) * 1e6, abs=0.01)
+    assert figures["settle_fine_us"] == pytest.approx(settle_time(worst, 1e-3) * 1e6, abs=0.01)
+    assert figures["jump_overshoot_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["settle_jump_us"] == pytest.approx(0, abs=0.01)
+    assert figures["settle_fine_jump_us"] == pytest.approx(settle_time(0.004, 1e-3) * 1e6, abs=0.01)
+    assert figures["fb_below_ref_step_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["fb_below_ref_jump_mv"] == pytest.approx(13.0, abs=0.01)
+
+
+def test_plain_steps_settle_at_once_within_one_percent(tmp_path):
+    trim_change_table(tmp_path)
+    figures = post.trim_change(tmp_path)
+    assert figures["settle_step_us"] == 0
+    assert figures["settle_fine_us"] == pytest.approx(settle_time(LEVEL_STEP, 1e-3) * 1e6, abs=0.01)
+    assert figures["step_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["jump_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_skewed_bits_make_one_write():
+    time = np.arange(0, 40e-6, 1e-9)
+    # 3 to 4 passes through 2 and 0 while its bits switch one after another
+    writes = post.code_writes(time, code_trace(time, [3, 4, 3], [10e-6, 25e-6], skew=5e-9))
+    assert [write[2:] for write in writes] == [(3, 4), (4, 3)]
+    assert writes[0][0] == pytest.approx(10e-6, abs=2e-9)
+    assert writes[0][1] == pytest.approx(10e-6 + 12e-9, abs=2e-9)
+
+
+def test_swapped_bits_are_refused(tmp_path):
+    trim_change_table(tmp_path)
+    data = read_wrdata(tmp_path / "trim_change.txt", post.TRIM_NAMES)
+    code = data["code"]
+    swapped = (code // 4) + 2 * ((code // 2) % 2) + 4 * (code % 2)
+    columns = {"x": data["x"], **{name: data[name] for name in post.TRIM_NAMES}}
+    columns["code"] = swapped
+    write_table(tmp_path / "trim_change.txt", "time", columns)
+    with pytest.raises(MeasureError, match="not the single steps"):
+        post.trim_change(tmp_path)
+
+
+def test_a_latched_output_gives_no_trim_figure(tmp_path):
+    trim_change_table(tmp_path, vout_scale=1.5)
+    with pytest.raises(MeasureError, match="not regulating"):
+        post.trim_change(tmp_path)
+
+
+def test_ringing_at_the_next_write_gives_no_trim_figure(tmp_path):
+    trim_change_table(tmp_path)
+    data = read_wrdata(tmp_path / "trim_change.txt", post.TRIM_NAMES)
+    columns = {"x": data["x"], **{name: data[name] for name in post.TRIM_NAMES}}
+    columns["vout"] = columns["vout"] + 0.02 * np.sin(2 * np.pi * data["x"] / 0.4e-6)
+    write_table(tmp_path / "trim_change.txt", "time", columns)
+    with pytest.raises(MeasureError, match="never settled"):
+        post.trim_change(tmp_path)
+
+
+def test_a_code_between_codes_is_refused():
+    time = np.arange(0, 40e-6, 1e-9)
+    code = code_trace(time, [4, 5], [10e-6])
+    with pytest.raises(MeasureError, match="not a code"):
+        post.code_writes(time, code + 0.5)
+    with pytest.raises(MeasureError, match="never written"):
+        post.code_writes(time, np.full_like(time, 4.0))
+
+
+def test_trim_change_post_needs_its_table(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.trim_change(tmp_path)
+    (tmp_path / "trim_change.txt").write_text("time vout fb vref code\n0 1.2 0.6 0.6 4\n")
+    with pytest.raises(MeasureError):
+        post.trim_change(tmp_path)
+
+
+def sweep_codes():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import trim_sweep
+    return trim_sweep.circuit(4)
+
+
+def test_trim_sweep_post_names_each_pair(tmp_path):
+    codes = sweep_codes()
+    times = [50e-6 + 20e-6 * index for index in range(len(codes) - 1)]
+    pairs = list(zip(codes, codes[1:]))
+    jump, fall = pairs.index((0, 7)), pairs.index((7, 0))
+    change_table(tmp_path, "trim_sweep.txt", codes, times, times[-1] + 30e-6,
+                 offsets={jump: 0.003, fall: -0.006}, pulls={jump: 150e-9})
+    figures = post.trim_sweep(tmp_path)
+    assert len(figures) == 3 * 56
+    assert figures["pull_0_7_na"] == pytest.approx(150.1, abs=0.05)
+    assert figures["pull_7_0_na"] == pytest.approx(0.1, abs=0.05)
+    assert figures["overshoot_0_7_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["undershoot_0_7_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["undershoot_7_0_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["overshoot_7_0_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_trim_sweep_post_refuses_a_missing_pair(tmp_path):
+    codes = sweep_codes()[:-1]
+    times = [50e-6 + 20e-6 * index for index in range(len(codes) - 1)]
+    change_table(tmp_path, "trim_sweep.txt", codes, times, times[-1] + 30e-6)
+    with pytest.raises(MeasureError, match="missing"):
+        post.trim_sweep(tmp_path)
+
+
+def test_sweep_deck_visits_every_pair_once_from_reset():
+    codes = sweep_codes()
+    assert codes[0] == 4 and codes[-1] == 4
+    assert sorted(zip(codes, codes[1:])) == [(a, b) for a in range(8) for b in range(8) if a != b]
+
+
+def test_main_prints_trim_figures_and_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "trim_change"]) == 1
+    assert "pull_step_na" not in capsys.readouterr().out
+    trim_change_table(tmp_path)
+    assert post.main(["post", "trim_change"]) == 0
+    assert "pull_step_na = " in capsys.readouterr().out

@@ -1,4 +1,4 @@
-"""Figures that the benches leave to Python: phase margin, undershoot and settling.
+"""Figures that the benches leave to Python: phase margin, undershoot, settling and trim code changes.
 
 Run from a bench as `python3 -m toula.post BENCH`; it reads the tables in $SIGNOFF_DIR.
 """
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, crossover, middlebrook, overshoot, phase_margin, ripple, settling, undershoot
+from .measure import (MeasureError, check_regulated, crossover, middlebrook, overshoot, phase_margin, plateau, ripple,
+                      settling, undershoot)
 from .waves import read_wrdata
 
 LOOP_NAMES = ("vf_re", "vf_im", "vr_re", "vr_im", "if_re", "if_im", "ir_re", "ir_im")
@@ -27,6 +28,16 @@ FALL_WINDOW_STOP = 200e-6
 RAMP_START = 110e-6
 RAMP_STOP = 300e-6
 RIPPLE_SPAN = 2e-6
+
+# trim code changes, as in bench/trim_change.sp and bench/trim_sweep.sp
+TRIM_NAMES = ("vout", "fb", "vref", "code", "pull")
+WRITE_GAP = 1e-6
+LEVEL_SPAN = 1e-6
+SETTLE_FRACTION = 0.01
+FINE_BAND_V = 1e-3
+SINGLE_STEPS = ((4, 5), (5, 6), (6, 7), (7, 6), (6, 5), (5, 4), (4, 3), (3, 2), (2, 1), (1, 0))
+JUMP = (0, 7)
+CODES = range(8)
 
 
 def stability(folder, table="stability.txt"):
@@ -58,7 +69,107 @@ def boost_loop(folder):
     return {"inband_pm_deg": figures["pm_deg"], "inband_crossover_khz": figures["crossover_khz"]}
 
 
-BENCHES = {"stability": stability, "load_step": load_step, "boost_band": boost_band, "boost_loop": boost_loop}
+def whole_code(value, time):
+    code = int(round(value))
+    if code not in CODES or abs(value - code) > 0.01:
+        raise MeasureError(f"the register reads {value:.3f} at {time:g} s, not a code from 0 to 7")
+    return code
+
+
+def code_writes(time, code, gap=WRITE_GAP):
+    """Writes of the trim register as (start, stop, old code, new code).
+
+    Bit edges less than gap apart belong to one write, so the codes that skewed bits pass through
+    are not writes of their own.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    if code.shape != time.shape or len(time) < 3:
+        raise MeasureError("the code trace does not match the time axis")
+    changes = np.flatnonzero(np.abs(np.diff(code)) > 1e-6)
+    if changes.size == 0:
+        raise MeasureError("the register was never written")
+    breaks = np.flatnonzero(time[changes[1:]] - time[changes[:-1] + 1] > gap)
+    firsts = np.concatenate(([changes[0]], changes[breaks + 1]))
+    lasts = np.concatenate((changes[breaks], [changes[-1]]))
+    writes = []
+    for first, last in zip(firsts, lasts):
+        old = whole_code(code[first], time[first])
+        new = whole_code(code[last + 1], time[last + 1])
+        if old == new:
+            raise MeasureError(f"the write at {time[first]:g} s leaves the code at {old}")
+        writes.append((float(time[first]), float(time[last + 1]), old, new))
+    return writes
+
+
+def write_figures(data, writes):
+    """VOUT, FB and the pull-down after each write, up to the next write or the end of the run.
+
+    Overshoot and undershoot are VOUT's excursions above the higher and below the lower of its
+    levels before and after the write.
+    """
+    time, vout = data["x"], data["vout"]
+    below_ref = data["vref"] - data["fb"]
+    stops = [write[0] for write in writes[1:]] + [float(time[-1])]
+    figures = []
+    for (start, stop, old, new), window_stop in zip(writes, stops):
+        before = plateau(time, vout, start - LEVEL_SPAN, start, f"VOUT before the write at {start:g} s")
+        after = plateau(time, vout, window_stop - LEVEL_SPAN, window_stop, f"VOUT after the write at {start:g} s")
+        check_regulated(before, f"VOUT before the write at {start:g} s")
+        check_regulated(after, f"VOUT after the write at {start:g} s")
+        inside = (time >= start) & (time <= window_stop)
+        figures.append({
+            "pair": (old, new),
+            "start": start,
+            "pull": float(data["pull"][inside].max()),
+            "below_ref": float(below_ref[inside].max()),
+            "overshoot": max(float(vout[inside].max()) - max(before, after), 0.0),
+            "undershoot": max(min(before, after) - float(vout[inside].min()), 0.0),
+            "settle": settling(time, vout, stop, window_stop, SETTLE_FRACTION, LEVEL_SPAN),
+            "settle_fine": settling(time, vout, stop, window_stop, FINE_BAND_V / after, LEVEL_SPAN),
+        })
+    return figures
+
+
+def trim_changes(folder, table):
+    data = read_wrdata(folder / table, TRIM_NAMES)
+    time = data["x"]
+    return write_figures(data, code_writes(time, data["code"]))
+
+
+def trim_change(folder):
+    changes = trim_changes(folder, "trim_change.txt")
+    pairs = tuple(change["pair"] for change in changes)
+    if pairs != SINGLE_STEPS + (JUMP,):
+        raise MeasureError(f"the register went through {pairs}, not the single steps and the jump")
+    steps, jump = changes[:-1], changes[-1]
+    worst = lambda key: max(step[key] for step in steps)
+    return {"pull_step_na": worst("pull") * 1e9, "settle_step_us": worst("settle") * 1e6,
+            "settle_fine_us": worst("settle_fine") * 1e6, "step_overshoot_mv": worst("overshoot") * 1e3,
+            "step_undershoot_mv": worst("undershoot") * 1e3, "fb_below_ref_step_mv": worst("below_ref") * 1e3,
+            "pull_jump_na": jump["pull"] * 1e9, "jump_overshoot_mv": jump["overshoot"] * 1e3,
+            "settle_jump_us": jump["settle"] * 1e6, "settle_fine_jump_us": jump["settle_fine"] * 1e6,
+            "fb_below_ref_jump_mv": jump["below_ref"] * 1e3}
+
+
+def trim_sweep(folder):
+    changes = trim_changes(folder, "trim_sweep.txt")
+    pairs = sorted(change["pair"] for change in changes)
+    expected = [(old, new) for old in CODES for new in CODES if old != new]
+    if pairs != expected:
+        missing = sorted(set(expected) - set(pairs))
+        raise MeasureError(f"the sweep wrote {len(pairs)} pairs, {len(set(pairs))} of them distinct, missing {missing}")
+    figures = {}
+    for change in changes:
+        old, new = change["pair"]
+        figures[f"pull_{old}_{new}_na"] = change["pull"] * 1e9
+        figures[f"overshoot_{old}_{new}_mv"] = change["overshoot"] * 1e3
+        figures[f"undershoot_{old}_{new}_mv"] = change["undershoot"] * 1e3
+    return figures
+
+
+BENCHES = {"stability": stability, "load_step": load_step, "boost_band": boost_band, "boost_loop": boost_loop,
+           "trim_change": trim_change, "trim_sweep": trim_sweep}
 
 
 def main(argv):
