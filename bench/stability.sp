@@ -25,8 +25,16 @@ save v(vout) v(inp) v(fb) v(xdut.vbn) i(vprobe)
 * sample for each way of searching: to a false operating point, or to one whose small-signal
 * matrix carries no loop gain at all (the OTA's tail does not follow INP). The first search steps
 * the sources alone, in 100 fixed steps, and the second is ngspice's own. The third ramps the
-* supplies over 20 us in a transient, as a power-up does; ff with high R and C at -20 C needed it.
+* supplies over 20 us in a transient, as a power-up does; ff with high R and C at -20 C needed it,
+* and ss_cold at 2 mA once the overflow below was kept out. Its point is not quite the DC one
+* (VOUT 3 mV lower at ss_cold and 2 mA), so it is the last resort, and its runs print
+* "Transient op" in their logs.
 option srcsteps=100
+* The res_xhigh_po body's resistance falls with the voltage across it and turns negative near
+* 50 V across a 7 um trim unit, so a wild Newton step during the search can leave a node with no
+* conductance and overflow the expression. 1 TOhm from each node to ground keeps the matrix
+* regular; it draws 1.2 pA at VOUT, against the divider's 1 uA.
+option rshunt=1e12
 optran 0 0 1 100n 10u 0
 let searches = 0
 let usable = 0

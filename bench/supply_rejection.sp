@@ -19,15 +19,24 @@ save v(vout) v(vin) v(xdut.xcore.vbn)
 
 * The divider's voltage-dependent resistors lead ngspice astray now and then: to a false
 * operating point, or to one whose small-signal matrix carries no loop gain, so that VOUT follows
-* VIN even at 10 Hz. The first search steps the sources alone, in 100 fixed steps, and the second
-* is ngspice's own.
+* VIN even at 10 Hz. The first search steps the sources alone, in 100 fixed steps, the second is
+* ngspice's own, and the third steps the sources alone again in 50 steps, which lands elsewhere.
 option srcsteps=100
+* The res_xhigh_po body's resistance falls with the voltage across it and turns negative near
+* 50 V across a 7 um trim unit, so a wild Newton step during the search can leave a node with no
+* conductance and overflow the expression. 1 TOhm from each node to ground keeps the matrix
+* regular; it draws 1.2 pA at VOUT, against the divider's 1 uA.
+option rshunt=1e12
 optran 0 0 1 100n 10u 0
 let searches = 0
 let usable = 0
-while searches < 2 & usable = 0
+while searches < 3 & usable = 0
   if searches = 1
     optran 1 0 1 100n 10u 0
+  end
+  if searches = 2
+    option srcsteps=50
+    optran 0 0 1 100n 10u 0
   end
   op
   let vbn_v = v(xdut.xcore.vbn)

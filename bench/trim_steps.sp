@@ -24,7 +24,9 @@ vlevel2 level2 0 pwl(0 1 60.004u 1 60.006u 0 140.004u 0 140.006u 1)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
-tran 100n 200u
+* 400 ns steps read every step within 0.01 mV of 100 ns steps (tt and ss_cold), in two thirds of
+* the time; the figures are plateau means and the edges set their own steps.
+tran 400n 200u
 
 * last 4 us of each code
 meas tran vout_reset avg v(vout) from=56u to=60u

@@ -62,5 +62,70 @@ voltage, and both DC searches can follow them to a false solution.
 
 Fix: a third search, ``optran``, which ramps the supplies in a short transient from zero, as a
 real power-up does, and takes the point it reaches. The bench still keeps only a point that
-regulates and shows loop gain above one at its lowest frequency. At that crossing the margin at
-code 4 and no load is then 70.0 degrees.
+regulates and shows loop gain above one at its lowest frequency.
+
+The first full sign-off run with the trim (2026-12-25) then failed three runs of the existing
+benches: the stability bench at ss_cold and 2 mA and one no-load mismatch sample at ss_cold
+printed ``out of range for ^`` during source stepping, and the supply rejection bench at tt found
+a point with no loop gain and then VOUT at 1.80 V. The res_xhigh_po body's resistance is
+rbody (1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2)) with Efac about 1/L per um, so it falls to zero and
+turns negative near 50 V across a 7 um trim unit (330 V across a 47.5 um string unit). The eleven
+short units of the trim make that reachable by a wild Newton step, and the node behind such a
+unit is left with no conductance (ngspice warned of a singular matrix at the units' inner nodes).
+
+Fix: ``option rshunt=1e12`` in both benches, a 1 TOhm conductance from each node to ground, which
+keeps the matrix regular; it moved no phase margin by more than 0.01 degree where both ran. The
+supply rejection bench gained a third search, source stepping in 50 steps, which found the tt
+point (43.32 dB) where the other two did not. The stability bench keeps the transient ramp as its
+third search, the last resort: rerun by hand, its point lay 1.5 to 3 mV of VOUT from the DC point,
+since the transient stops before every slow node has settled, so a figure from it is near but not
+exact. In the run of the whole stability bench after the fix (220 runs, 2026-12-25) it was needed
+at ss_cold and ff_hot at 2 mA only, where the margins read 97.3 and 93.2 degrees against 45. At the crossing
+ff_cold_high_rc the margin at code 4 and 10 uA is 70.0 degrees (``make crossings``).
+
+Mismatch rows on the divider and the resistor's overflow
+--------------------------------------------------------
+
+This is not a failure met here but the reason none was. The stability bench, with mismatch at
+2 mA, can print ngspice's ``out of range for ^`` from the res_xhigh_po body during source stepping,
+and signoff then counts the run as failed (``divider_false_op.rst``). The trim adds five mismatch
+rows that read the divider: ``trim_step_smallest_mismatch`` and ``trim_step_largest_mismatch``
+(``trim_steps``), ``trim_error`` and ``trim_clipped`` (``trim``) and ``trim_change_pull_mismatch``
+(``trim_change``).
+None of them searches for a DC operating point of the powered circuit: each deck starts with every
+source at zero, where the operating point is trivial, and ramps the supply and VREF over 10 us in
+the transient, as a real power-up does. The bias cell's start-up then brings the loop up, and each
+deck checks VBN before it prints a figure. The new stability rows at codes 0 and 7 run without
+mismatch, as their rows ask. In the sign-off run named in the README none of these rows' samples
+failed.
+
+Supply rejection at ss_cold fell under 40 dB
+--------------------------------------------
+
+The same run read 39.99 dB of supply rejection at 1 kHz and 2 mA at ss_cold, against the 40 dB row;
+before the trim it read 40.0 dB, with nothing to spare.
+
+Cause: the centring piece set code 4 on 1.2 V, which raised VOUT at ss_cold and 2 mA by about
+6 mV, to 1.196 V. At 1.62 V that leaves the pass device 6 mV less headroom, and the rejection there
+falls with VOUT: with the bits wired for each code on a copy of the ss_cold deck it read 40.14 dB at
+code 0 (VOUT 1.177 V), 40.02 dB at code 3 (1.191 V), 39.99 dB at code 4 (1.196 V) and 39.95 dB at
+code 5 (1.201 V), about 0.008 dB per mV.
+
+Three attempts, each a run of the supply rejection deck at ss_cold on a copy of the extracted
+netlists (2026-12-25):
+
+1. The dip comparator's pull-down taken off GATE, to see whether its drain loads the gate against
+   VIN: 39.99 dB. It does not; the pull-down stays.
+2. One more fixed-tail unit (W = 4 um, L = 2 um on VBN, a sixth more fixed tail) and then two, in
+   the OTA's extracted netlist: neither run found a regulating operating point (VOUT at 1.62 V and
+   at -57 V), so these gave no figure.
+3. Eight of the comparator's 32 tail fingers moved into the OTA's tail copy, so that about a
+   quarter of the comparator's tail goes to the OTA at every load with no more ground current:
+   41.33 dB. This is the lever that the margin work plans (current steered to the OTA at heavy
+   load only), but it changes the drawn OTA, which then has to be redrawn, and it changes the
+   light-load local loop and the comparator's speed on the load step.
+
+No change confined to the leaves that run from their schematics (comparator, divider, output
+capacitor) raises the rejection at 1 kHz, which follows the OTA's gm over Cc. The row stays in
+``signoff/pending`` with its best figure of 39.99 dB until the OTA carries more tail current at
+heavy load.
