@@ -10,7 +10,11 @@ transient change (the dip comparator ``toula_boost``, Cff and the smaller replic
 tail), held with only the requirements and the changed plan, and B1 and B2 were found while
 building it. R17 to R20 come from a second review of the same change as built, held with only the
 requirements and a summary of the built circuit; that reviewer built a transistor model of the
-plan from its sizes and ran about 330 short ngspice cases on it. Findings are worked through again when the architecture changes.
+plan from its sizes and ran about 330 short ngspice cases on it. R21 to R25 come from the review
+of the plan's output trim, macro and integration limits, held by one reviewer with only the
+specification, the changed plan, the README of the built design and the built divider's netlist,
+who worked the cases by hand with no simulation. Findings are worked through again when the
+architecture changes.
 
 .. list-table::
    :header-rows: 1
@@ -212,4 +216,62 @@ plan from its sizes and ran about 330 short ngspice cases on it. Findings are wo
      - The comment beside R1 gives the kit's value; ``boost_rest`` prints the worst rest current of
        its three loads.
      - ``boost_rest``
-
+   * - R21
+     - The domain's own capacitance at VOUT. At no load the pass device carries about 1.1 uA, the
+       output pole sits near 82 kHz against a 53 kHz crossover, and 50 pF more takes the margin to
+       about 42 degrees; the worst no-load figure with mismatch leaves room for some 10 pF only. A
+       stability run with extra capacitance made after the review gave 47.6 degrees with 20 pF
+       more at tt and 42.2 degrees with 50 pF.
+     - high
+     - Open. Cout is a total; the datasheet is to state the largest extra capacitance that keeps
+       45 degrees everywhere, held by a row, and ``toula_cout`` is to be built of units so that an
+       integrator can take MIM off.
+     - open: ``stability`` with an extra-capacitance parameter at no load, 2 uA, 10 uA and 2 mA,
+       every corner, with 30 samples at no load, and a row at the stated limit
+   * - R22
+     - Code 4 is 15 mV low. With equal strings and the segments under the lower one, code 4 leaves
+       15 kOhm in the lower string, VOUT is 1.185 V and the built loop sits another 3 to 11 mV
+       low, so a typical die would ask for code 9 and be clipped at 7.
+     - high
+     - Three always-in units in the upper string match the three that code 4 leaves in the lower
+       one (units 1 and 2 in series with the shorted 4). An always-on dummy switch between VOUT
+       and the upper string stands in for the on switch; it is a pfet with its gate on VSS, since
+       an nfet there would need a gate above VOUT, and four times wider (W = 32 um) for about the
+       same on-resistance, which it tracks over the corners less closely than an nfet would. A
+       centring piece of the same
+       body (L = 9.2 um) sets code 4 on 1.2 V at the 150 uA trim load at tt: 1.2000 V in
+       ``trim_steps`` at tt. The ``trim`` bench counts dies whose code falls outside 0 to 7; none
+       did at any corner.
+     - ``trim_steps`` prints VOUT at code 4; rows ``trim_clipped`` (30 samples, four corners),
+       ``output_low_mismatch`` and ``output_high_mismatch`` at code 4
+   * - R23
+     - Segments of res_high_po under a res_xhigh_po string move VOUT over temperature and widen
+       the steps to 4.1 to 6.3 mV with switch resistance; a 1 mA trim load leaves about 16 mV of
+       error after trim against 12 mV. ngspice drops the res_xhigh_po temperature coefficient, so
+       no simulation would show the mixing.
+     - medium
+     - Segments of res_xhigh_po_2p85 (L = 7 um, 5.05 kOhm at tt), the strings' own body; switches
+       nfet_01v8 W = 8 um, L = 0.15 um, two fingers, 0.22 kOhm at ss_hot; trim load 150 uA, where
+       VOUT is midway over load (``notes/trim.rst``). Steps 4.10 to 5.26 mV over every corner and
+       30 samples; error after trim at most 7 mV over 120 dies.
+     - rows ``trim_step_smallest`` and ``trim_step_largest`` with their ``_mismatch`` and
+       ``_temperature`` rows (``trim_steps``); rows ``trim_error`` and ``trim_clipped``
+       (``trim``); the material named in the divider's comments
+   * - R24
+     - The power-on code and large code changes: a register reset to 000 leaves a die trimmed to
+       7 about 36 mV low after power-up, and a jump from 0 to 7 dips FB about 10 mV, near the
+       comparator's trip at ff_hot.
+     - medium
+     - Integration rules in the datasheet: the register resets to code 4 on the domain's power-on
+       reset, and codes are written one step at a time, at least 20 us apart. Every bench powers
+       up at code 4. On single steps the pull-down stays under 26 nA against its 50 nA rest limit
+       at every corner with 30 samples; the jump from 0 to 7 fires the comparator at no load (up
+       to about 0.5 uA) and overshoots by up to 11 mV, printed.
+     - rows ``trim_change_pull``, ``trim_change_pull_mismatch`` and ``trim_change_settle``
+       (``trim_change``); ``make trim_sweep`` over all 56 code pairs (``runs/trim_sweep.md``)
+   * - R25
+     - Macro area. The drawn Miller cell packs 1.67 fF/um2, so 50 pF takes about 30,000 um2 and the
+       macro about 52,000 um2 with straps, shields and pins, not 45,000 um2.
+     - low
+     - Open. Budget of about 52,000 um2; the bias or comparator may sit under the output capacitor.
+     - open: the macro's configuration, which prints its area against the budget in the datasheet
