@@ -1,10 +1,13 @@
 """Page of the model's records, from the figures that the model_records bench printed at each corner."""
 
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import record_page  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -122,28 +125,13 @@ def page(folder, command, date, seconds, status):
         if "run_s" in figures:
             lines[-1] += f" The bench took {figures['run_s']:.0f} s at this corner."
         lines += [""] + corner_table(corner, figures) + [""]
-    lines += ["## Failures", ""]
-    if all_failures:
-        lines += ["| Corner | Failure |", "|---|---|"]
-        lines += [f"| {corner} | {failure.replace('|', '/')} |" for corner, failure in all_failures]
-    else:
-        lines.append("None: every simulation and fit at the four corners gave its figures.")
+    lines += record_page.failure_section(("Corner", "Failure"), all_failures,
+                                         "None: every simulation and fit at the four corners gave its figures.")
     return "\n".join(lines) + "\n", all_failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", required=True, help="the --out folder of the signoff sim run")
-    parser.add_argument("--command", required=True)
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--seconds", required=True, type=int)
-    parser.add_argument("--status", required=True, type=int)
-    parser.add_argument("--output", required=True)
-    arguments = parser.parse_args(argv)
-    text, failures = page(arguments.folder, arguments.command, arguments.date, arguments.seconds, arguments.status)
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}, {len(failures)} failures")
-    return 1 if failures or arguments.status else 0
+    return record_page.run(page, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 """Page of the production trim on simulated dies, from what the trim bench printed for each die."""
 
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import record_page  # noqa: E402
 
 BENCH = "trim"
 CORNERS = {"tt": "tt, 27 °C, 1.8 V", "ss_cold": "ss, -20 °C, 1.62 V, high R and C",
@@ -91,28 +94,13 @@ def page(folder, command, date, seconds, status):
             continue
         lines += corner_lines(corner, rows)
         failures += [(corner, sample, failure) for sample, _, failure in rows if failure]
-    lines += ["## Failures", ""]
-    if failures:
-        lines += ["| Corner | Die | Failure |", "|---|---|---|"]
-        lines += [f"| {corner} | {sample} | {failure.replace('|', '/')} |" for corner, sample, failure in failures]
-    else:
-        lines.append("None: every die at the four corners gave its figures.")
+    lines += record_page.failure_section(("Corner", "Die", "Failure"), failures,
+                                         "None: every die at the four corners gave its figures.")
     return "\n".join(lines) + "\n", failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", required=True, help="the --out folder of the signoff sim run")
-    parser.add_argument("--command", required=True)
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--seconds", required=True, type=int)
-    parser.add_argument("--status", required=True, type=int)
-    parser.add_argument("--output", required=True)
-    arguments = parser.parse_args(argv)
-    text, failures = page(arguments.folder, arguments.command, arguments.date, arguments.seconds, arguments.status)
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}, {len(failures)} failures")
-    return 1 if failures or arguments.status else 0
+    return record_page.run(page, __doc__, argv)
 
 
 if __name__ == "__main__":

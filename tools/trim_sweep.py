@@ -1,10 +1,13 @@
 """Page of the trim code sweep, from the figures that the trim_sweep bench printed at each load and corner."""
 
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import record_page  # noqa: E402
 
 BENCH = "trim_sweep"
 CORNERS = {"tt": "tt, 27 °C, 1.8 V", "ss_cold": "ss, -20 °C, 1.62 V, high R and C",
@@ -125,28 +128,13 @@ def page(folder, command, date, seconds, status):
         lines += ["| Corner | Load | Pair | Pull-down peak |", "|---|---|---|---|"] + above
     else:
         lines.append(f"None: no write drove the pull-down above the {REST_LIMIT_NA} nA rest limit.")
-    lines += ["", "## Failures", ""]
-    if failures:
-        lines += ["| Corner | Load | Failure |", "|---|---|---|"]
-        lines += [f"| {corner} | {load} | {failure.replace('|', '/')} |" for corner, load, failure in failures]
-    else:
-        lines.append("None: every load and corner gave all 168 figures.")
+    lines += [""] + record_page.failure_section(("Corner", "Load", "Failure"), failures,
+                                                "None: every load and corner gave all 168 figures.")
     return "\n".join(lines) + "\n", failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", required=True, help="the --out folder of the signoff sim run")
-    parser.add_argument("--command", required=True)
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--seconds", required=True, type=int)
-    parser.add_argument("--status", required=True, type=int)
-    parser.add_argument("--output", required=True)
-    arguments = parser.parse_args(argv)
-    text, failures = page(arguments.folder, arguments.command, arguments.date, arguments.seconds, arguments.status)
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}, {len(failures)} failures")
-    return 1 if failures or arguments.status else 0
+    return record_page.run(page, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -14,20 +14,6 @@ HEADER = [
     "T {typed out by arrays.py; edit the script, not this file} -200 -140 0 0 0.3 0.3 {}",
 ]
 
-PFET = """L=0.2
-W=128
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-"""
-
 # trim unit: res_xhigh_po_2p85, 7 um long, about 5k and a 5 mV step at VOUT
 TRIM_UNIT_LENGTH = 7
 CENTRING_LENGTH = 9.2
@@ -41,6 +27,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=%s
 spiceprefix=X"""
+
+PFET = "L=0.2\nW=128\nnf=16\n" + FET_AREAS % "pfet_01v8" + "\n"
 
 
 # schematic lines
