@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+# a switch in triode carries current with almost no VDS, where the saturation tables say nothing
+SWITCH = "switch"
+
 # drain current of each device at 10 uA of load, typical corner (A), as the budget bench reads it; 0 for off
 PLAN = {
     # bias: 250 nA core branches, K = 4 pair in four units, VBN diode in five
@@ -37,6 +40,11 @@ PLAN = {
     # pass: 11 uA (load and divider) over seven units; the replica unit runs at a higher VSD
     **{("toula_pass", f"XM{unit}"): 11e-6 / 7 for unit in range(1, 8)},
     ("toula_pass", "XM8"): 1.0e-6,
+    # divider at code 4: the TRIM2 switch and the pfet stand-in on, in triode with the divider's 1 uA
+    ("toula_divider", "XMS4"): SWITCH,
+    ("toula_divider", "XMD"): SWITCH,
+    ("toula_divider", "XMS2"): 0.0,
+    ("toula_divider", "XMS1"): 0.0,
 }
 
 NUMBER = r"([0-9.eE+-]+)"
@@ -93,8 +101,9 @@ def main():
             if current is None:
                 missing.append(f"{cell}/{instance}")
                 continue
-            if current == 0:
-                print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.2f} {'off':>7}")
+            if current == SWITCH or current == 0:
+                state = "on" if current == SWITCH else "off"
+                print(f"{cell:14} {instance:6} {model:14} {length:6.2f} {width:7.2f} {state:>7}")
                 continue
             tabulated, gm_id, gm_ro, vgs = lookup(table(args.tables, model, args.corner), length, current / width)
             gm = gm_id * current
