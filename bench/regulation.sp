@@ -18,7 +18,8 @@ iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 125u 15.55u 150u 24.18u 175u 37.61u 
 
 .control
 save v(vout) v(xdut.xcore.vbn) @iload[current]
-tran 50n 450u
+* 250 ns steps read the same figures as 50 ns at five corners, in about half the time.
+tran 250n 450u
 meas tran vout_light avg v(vout) from=90u to=100u
 meas tran vout_full avg v(vout) from=440u to=450u
 meas tran vout_low min v(vout) from=90u to=450u

@@ -17,3 +17,19 @@ gated a row at the time, so the sign-off run did not show it.
   above VREF gives a negative figure.
 - ``tools/sizing.py`` had no planned current for the comparator's devices and the old tail and
   clamp currents, and CI stopped in ``make build``. The plan now follows the budget bench at 10 uA.
+
+CI time with the trim
+---------------------
+
+The trim added about 400 runs (``trim_steps``, ``trim``, ``trim_change`` and the stability rows at
+codes 0 and 7), and its eleven res_xhigh_po units made every whole-regulator run some 8 % slower
+(``boost_rest`` at tt took 39 s against 36 s before). The first clean-clone CI run with the trim
+(2026-12-25) took 35 minutes on 8 cores, over its 30 minute bound.
+
+Fix: coarser maximum steps where the figures are plateau readings, each compared with the old
+step before it was changed: ``trim_change`` 50 to 200 ns, ``trim_steps`` 100 to 400 ns,
+``regulation`` 50 to 250 ns and ``boost_rest`` 20 to 100 ns. The edges and ringing set their own
+steps through ngspice's error control, and the comparisons are in the comments beside each
+``tran`` line. ``boost_rest`` gates the ripple rows, so it was also run with the comparator parked
+in its band by an offset on its reference input, on a copy of the deck: both steps read the same
+ringing. ``load_step`` and ``boost_band`` keep their 10 ns steps.
