@@ -252,8 +252,8 @@ architecture changes.
      - medium
      - Segments of res_xhigh_po_2p85 (L = 7 um, 5.05 kOhm at tt), the strings' own body; switches
        nfet_01v8 W = 8 um, L = 0.15 um, two fingers, 0.22 kOhm at ss_hot; trim load 150 uA, where
-       VOUT is midway over load (``notes/trim.rst``). Steps 4.10 to 5.26 mV over every corner and
-       30 samples; error after trim at most 7 mV over 120 dies.
+       VOUT is midway over load (``notes/trim.rst``). Steps 4.11 to 5.26 mV over every corner and
+       30 samples in the CI run of 2026-12-25; error after trim at most 7 mV over 120 dies.
      - rows ``trim_step_smallest`` and ``trim_step_largest`` with their ``_mismatch`` and
        ``_temperature`` rows (``trim_steps``); rows ``trim_error`` and ``trim_clipped``
        (``trim``); the material named in the divider's comments
@@ -264,9 +264,10 @@ architecture changes.
      - medium
      - Integration rules in the datasheet: the register resets to code 4 on the domain's power-on
        reset, and codes are written one step at a time, at least 20 us apart. Every bench powers
-       up at code 4. On single steps the pull-down stays under 26 nA against its 50 nA rest limit
-       at every corner with 30 samples; the jump from 0 to 7 fires the comparator at no load (up
-       to about 0.5 uA) and overshoots by up to 11 mV, printed.
+       up at code 4. On single steps the pull-down stays under 26 nA against its 50 nA rest limit,
+       with 30 samples at ff_hot in CI and at every corner in a run with 30 samples at each; the
+       jump from 0 to 7 fires the comparator at no load (up to about 0.5 uA) and overshoots by up
+       to 11 mV, printed.
      - rows ``trim_change_pull``, ``trim_change_pull_mismatch`` and ``trim_change_settle``
        (``trim_change``); ``make trim_sweep`` over all 56 code pairs (``runs/trim_sweep.md``)
    * - R25

@@ -20,6 +20,13 @@ would have to fall about 90 mV while the OTA has only a few microamps to move it
 Its tail is a copy of the replica current, so it is fast whenever there is load, and a 26 nA bleed
 holds it off at rest. Cff across the upper divider string speeds the loop's answer to the dip.
 
+A 3-bit output trim, set once at production test, takes out the spread that the reference, the
+divider and the loop's offset leave. TRIM2 to TRIM0, static levels from a register in the always-on
+domain, drive the gates of three nfets that short segments of one, two and four res_xhigh_po units
+at the foot of the divider's lower string. Code 4 is the untrimmed setting and lands on 1.2 V at
+the 150 µA trim load at tt; each step is about 4.8 mV. The ports of `toula` are VIN, VREF, VOUT,
+VSS, TRIM0, TRIM1 and TRIM2.
+
 ```
  VIN ──┬──────────────┬─────────────────────────────┬─────────────┐
        │              │                             │             │
@@ -42,76 +49,118 @@ holds it off at rest. Cff across the upper divider string speeds the loop's answ
 
 The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
-
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone. It took 22 minutes on 8 cores, and the whole of CI 23 minutes.
+clone on 2026-12-25, with the output trim at code 4. It took CI_TOULA minutes on 8 cores, and the
+whole of CI CI_WHOLE minutes.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
-their extracted layouts; the dip comparator, the divider with Cff and the output capacitor run from
-their schematics, and the routes between cells carry estimated loads. The locked corners are tt
-(27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), the
-slow corners with high R and C and ff_hot with low. Our own configuration adds ss_hot_low_rc (ss,
-85 °C, 1.62 V, low R and C), where the regulator's rows run as well. Mismatch rows use 30 fixed-seed
-samples at each corner named.
+their extracted layouts; the dip comparator, the divider with its trim and Cff, and the output
+capacitor run from their schematics, and the routes between cells carry estimated loads. The
+locked corners are tt (27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot
+(85 °C, 1.98 V), the slow corners with high R and C and ff_hot with low. Our own configuration adds
+ss_hot_low_rc (ss, 85 °C, 1.62 V, low R and C), where the regulator's rows run as well. Mismatch
+rows use 30 fixed-seed samples at each corner named.
 
 | Row | Limit | tt | Worst | Bench | Status |
 |---|---|---|---|---|---|
-| regulates_typical | ≤ 45 mV | 9.75 mV | | function | met |
-| regulates | ≤ 45 mV | 9.75 mV | 10.48 mV, ss_cold | function | met |
-| output_low | ≥ 1.155 V | 1.1890 V | 1.1878 V, ss_cold | regulation | met |
-| output_high | ≤ 1.245 V | 1.1968 V | 1.1988 V, ss_hot_low_rc | regulation | met |
-| output_low_mismatch | ≥ 1.155 V | | 1.1801 V, ss_cold | regulation | met |
-| output_high_mismatch | ≤ 1.245 V | | 1.2045 V, ss_hot | regulation | met |
-| load_regulation | ≤ 10 mV | 6.54 mV | 7.34 mV, ss_hot | regulation | met |
-| quiescent_current | ≤ 6 µA | 3.25 µA | | quiescent | met |
-| quiescent_current_stretch | ≤ 3 µA | 3.25 µA | | quiescent | missed (stretch) |
-| phase_margin, 10 µA and 2 mA | ≥ 45° | 68.1°, 95.5° | 60.4°, ff_hot, 10 µA | stability | met |
-| undershoot | ≤ 100 mV | 81.0 mV | 94.5 mV, ss_hot | load_step | met |
-| settling | ≤ 10 µs | 0.19 µs | 0.81 µs, ss_hot | load_step | met |
-| supply_rejection | ≥ 40 dB | 43.4 dB | 40.0 dB, ss_cold | supply_rejection | met |
+| regulates_typical | ≤ 45 mV | 3.29 mV | | function | met |
+| regulates | ≤ 45 mV | 3.29 mV | 5.22 mV, ss_hot_low_rc | function | met |
+| output_low | ≥ 1.155 V | 1.1954 V | 1.1943 V, ss_cold | regulation | met |
+| output_high | ≤ 1.245 V | 1.2033 V | 1.2052 V, ss_hot_low_rc | regulation | met |
+| output_low_mismatch | ≥ 1.155 V | | 1.1885 V, ss_cold | regulation | met |
+| output_high_mismatch | ≤ 1.245 V | | 1.2108 V, ss_hot | regulation | met |
+| load_regulation | ≤ 10 mV | 6.58 mV | 7.38 mV, ss_hot | regulation | met |
+| quiescent_current | ≤ 6 µA | 3.21 µA | | quiescent | met |
+| quiescent_current_stretch | ≤ 3 µA | 3.21 µA | | quiescent | missed (stretch) |
+| phase_margin, 10 µA and 2 mA | ≥ 45° | 67.8°, 95.2° | 60.1°, ff_hot, 10 µA | stability | met |
+| undershoot | ≤ 100 mV | 81.1 mV | 94.6 mV, ss_hot | load_step | met |
+| settling | ≤ 10 µs | 0.18 µs | 0.80 µs, ss_hot | load_step | met |
+| supply_rejection | ≥ 40 dB | 43.3 dB | 39.99 dB, ss_cold | supply_rejection | missed, pending |
 | power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
-| model_undershoot | ≤ 15 % | 5.04 % | | model | met |
-| model_undershoot_level (own) | ≤ 100 mV | 76.9 mV | 93.9 mV, ss_hot | model | met |
-| dropout_stretch (ss_cold) | ≤ 250 mV | | 78.9 mV, ss_cold | dropout | met (stretch) |
-| phase_margin_no_load (own) | ≥ 45° | 52.9° | 51.4°, ff_hot | stability | met |
-| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.3° | 49.6°, ff_hot | stability | met |
-| phase_margin_light, 2 µA (own) | ≥ 45° | 51.6° | 50.0°, ff_hot | stability | met |
-| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 50.5°, 5 µA | stability at ss_hot_low_rc | met |
-| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.87 µA, 6.87 µA | 9.80 µA, ff_hot, 2 mA | quiescent | met |
+| model_undershoot | ≤ 15 % | 5.09 % | | model | met |
+| model_undershoot_level (own) | ≤ 100 mV | 77.0 mV | 94.1 mV, ss_hot | model | met |
+| dropout_stretch (ss_cold) | ≤ 250 mV | | 75.3 mV, ss_cold | dropout | met (stretch) |
+| phase_margin_no_load (own) | ≥ 45° | 52.7° | 51.2°, ff_hot | stability | met |
+| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.1° | 49.5°, ff_hot | stability | met |
+| phase_margin_light, 2 µA (own) | ≥ 45° | 51.1° | 49.5°, ff_hot | stability | met |
+| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 49.9°, 5 µA | stability at ss_hot_low_rc | met |
+| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.84 µA, 6.84 µA | 9.77 µA, ff_hot, 2 mA | quiescent | met |
 | startup_leg (own) | ≤ 5 nA | 0.002 nA | 0.006 nA, ff_hot | bias_startup | met |
-| boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 17.4 nA, ff_hot | boost_rest | met |
-| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.3 nA, ff_hot | boost_rest | met |
-| boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0 mV | 0.001 mV | boost_rest | met |
-| ramp_ripple (own) | ≤ 1 mV | 0.016 mV | 0.017 mV, ss_hot_low_rc | boost_band | met |
+| boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 17.6 nA, ff_hot | boost_rest | met |
+| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.4 nA, ff_hot | boost_rest | met |
+| boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0 mV | 0.002 mV | boost_rest | met |
+| ramp_ripple (own) | ≤ 1 mV | 0.015 mV | 0.017 mV, ss_hot_low_rc | boost_band | met |
 | comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
 | pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
+| trim_step_smallest (own) | ≥ 4 mV | 4.43 mV | 4.23 mV, ss_cold | trim_steps | met |
+| trim_step_largest (own) | ≤ 6 mV | 5.08 mV | 5.15 mV, ss_hot_low_rc | trim_steps | met |
+| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.11 mV, ss_cold; 5.26 mV, tt | trim_steps | met |
+| trim_step_smallest_temperature and _largest_temperature, tt at -20 and 85 °C (own) | 4 to 6 mV | | 4.42 mV, 85 °C; 5.09 mV, 85 °C | trim_steps | met |
+| trim_error, 30 dies a corner (own) | ≤ 12 mV | 5.64 mV | 6.98 mV, ss_cold | trim | met |
+| trim_clipped, 30 dies a corner (own) | 0 | 0 | 0 | trim | met |
+| phase_margin_trim_ends, codes 0 and 7, no load and 10 µA (own) | ≥ 45° | 51.8° | 50.4°, ff_hot, code 0, no load | stability | met |
+| trim_change_pull (own) | ≤ 50 nA | 0.35 nA | 19.1 nA, ff_hot, no load | trim_change | met |
+| trim_change_pull_mismatch, ff_hot (own) | ≤ 50 nA | | 25.6 nA, no load | trim_change | met |
+| trim_change_settle (own) | ≤ 10 µs | 0 µs | 0 µs | trim_change | met |
 
-The run ends SIGNOFF PASS: every row is met, and both planted circuit faults are caught.
-`signoff/pending` still lists the aims that are missed, one mismatch sample of the load step that
-is not judged by a row, and the trim, which is not built yet. Three rows
-are met with little to spare, and they are the ones to watch: supply rejection at ss_cold (40.0 dB,
-against an aim of 44 dB), ground current at ff_hot with 2 mA (9.80 µA) and undershoot at ss_hot
-(94.5 mV; one of 30 mismatch samples there reaches 100.08 mV, `runs/load_step_mismatch.md`).
-Each drawn cell's own configuration (`signoff/toula_bias.toml`, `toula_ota.toml`, `toula_pass.toml`,
-`toula_miller.toml`) ends SIGNOFF PASS with DRC and LVS clean.
+The run ends SIGNOFF OPEN: every row is met but supply rejection at ss_cold, which reads 39.99 dB
+against 40 dB and stands in `signoff/pending`, and the three planted circuit faults are caught
+(the comparator's reversed pair, its limiter a tenth of its size, and the trim's two- and
+four-unit switches swapped, which the step rows catch). Before the trim the same row read 40.0 dB
+there. Centring code 4 on 1.2 V raised VOUT at ss_cold and 2 mA by about 6 mV, and at 1.62 V the
+rejection falls by about 0.008 dB per millivolt of VOUT; nothing in the leaves that run from their
+schematics raises it, and the lever, more OTA tail current at heavy load, changes the drawn OTA
+(`doc/notes/trim.rst`). `signoff/pending` also lists the aims that are missed and one mismatch
+sample of the load step that is not judged by a row. Ground current at ff_hot with 2 mA (9.77 µA)
+and undershoot at ss_hot (94.6 mV; one of 30 mismatch samples there reaches 100.08 mV,
+`runs/load_step_mismatch.md`) are met with little to spare. `trim_change_settle` reads 0 because a
+single step moves VOUT by 0.4 %, inside the 1 % band from the start; the bench also prints the time
+to come within 1 mV, 4.0 to 9.9 µs. Each drawn cell's own configuration
+(`signoff/toula_bias.toml`, `toula_ota.toml`, `toula_pass.toml`, `toula_miller.toml`) ends SIGNOFF
+PASS with DRC and LVS clean.
+
+### Output trim
+
+The divider's lower string ends in segments of one, two and four res_xhigh_po_2p85 units
+(L = 7 µm, 5.05 kΩ at tt), each shorted by an nfet (W = 8 µm, L = 0.15 µm) whose gate is its bit.
+Three always-in units and a pfet stand-in for the on switch sit in the upper string, and a
+centring piece (L = 9.2 µm) puts code 4 on 1.2 V at the 150 µA trim load at tt. `trim_steps` at
+tt in the CI run:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| VOUT | 1.1810 V | 1.1855 V | 1.1902 V | 1.1949 V | 1.2000 V | 1.2048 V | 1.2099 V | 1.2149 V |
+
+The production procedure (`toula/trim.py`) reads VOUT once at 27 °C, 1.8 V and 150 µA at code 4
+and writes code = 4 + round((1.2 V - VOUT) / 4.8 mV), refusing a code outside 0 to 7 and a reading
+more than 0.2 V off. The `trim` command bench (`toula/trim_bench.py`) runs it on 30 dies at each
+corner, each die one mismatch draw of the corner's process, and then runs the same die with its
+code at the corner's temperature and supply at 10 µA, 100 µA, 1 mA and 2 mA. In the CI run the
+worst error after trim is 5.64 mV at tt and 6.98 mV at ss_cold, and no die is clipped;
+`make trim_record` keeps the codes chosen and each die's figures in `runs/trim.md` (codes 3 to 5
+at every corner). `trim_change` writes codes through 10 kΩ with 2 ns of skew between bits while
+the regulator runs at no load, 10 µA and 2 mA: single steps 20 µs apart keep the comparator's
+pull-down under 26 nA, and a jump from 0 to 7 fires it (up to 0.25 µA at tt and 0.38 µA with
+mismatch at ff_hot, no load), which is why the datasheet asks for single steps. `make trim_sweep`
+writes every ordered pair of codes at three loads and four corners to `runs/trim_sweep.md`.
 
 ### Current budget
 
 `signoff sim signoff/toula.toml budget --corner tt --at iload=... --schematic` reads each branch of
 the whole regulator after power-up, on the schematic netlists, since the device names it probes are
-the schematic's. Its total is the supply current less the load's, as in `quiescent`.
+the schematic's. The figures are from that command on 2026-12-25, with the trim at code 4. Its total is the supply current less the load's, as in `quiescent`.
 
 | Branch | No load | 10 µA | 2 mA |
 |---|---|---|---|
 | Bias core, two branches | 0.50 µA | 0.50 µA | 0.50 µA |
 | VBN branch | 0.26 µA | 0.26 µA | 0.26 µA |
 | OTA tail, fixed part | 0.34 µA | 0.33 µA | 0.33 µA |
-| OTA tail, copy of ISENSE | 0.42 µA | 1.85 µA | 1.85 µA |
+| OTA tail, copy of ISENSE | 0.41 µA | 1.85 µA | 1.85 µA |
 | Replica current into ISENSE | 0.22 µA | 1.00 µA | 1.00 µA (clamped) |
 | Clamp reference | 0.12 µA | 0.12 µA | 0.12 µA |
 | Dip comparator, tail and bleed | 0.44 µA | 1.86 µA | 1.86 µA |
-| Divider and the rest | 1.00 µA | 1.00 µA | 0.99 µA |
-| Total | 3.30 µA | 6.92 µA | 6.92 µA |
+| Divider and the rest | 0.98 µA | 0.97 µA | 0.97 µA |
+| Total | 3.26 µA | 6.89 µA | 6.90 µA |
 
 The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA tail and the
 comparator's tail, both 2:1 copies of it, stop growing there. The pull-down itself carries under
@@ -127,9 +176,10 @@ of the design review) cost a few millivolts back. `doc/notes/undershoot.rst`,
 
 The comparator only pulls GATE down, so the step back from 2 mA to 10 µA is left to the small-signal
 loop, and VOUT overshoots by 167 mV at tt (`load_step`, printed with no row). With 1 µs edges at
-tt it dips 142 mV and overshoots 246 mV (`load_step_fast`, printed). A step from no load to 10 µA
-and back with 1 µs edges dips 68 mV and overshoots 68 mV at tt (`load_step_light`, printed). These
-three are single `signoff sim` runs at tt on the extracted core. With 30 mismatch samples at ss_hot
+tt it dips 141 mV and overshoots 246 mV (`load_step_fast`, printed). A step from no load to 10 µA
+and back with 1 µs edges dips 69 mV and overshoots 69 mV at tt (`load_step_light`, printed). These
+three are single `signoff sim` runs at tt on the extracted core, made again on 2026-12-25 with the
+trim at code 4. With 30 mismatch samples at ss_hot
 on the extracted core the undershoot spans 90.5 to 100.1 mV (`runs/load_step_mismatch.md`).
 
 ### Crossings of the ranges
@@ -141,14 +191,16 @@ there, the output holds, and every figure that has a row would meet it.
 ### Stability at tt
 
 `signoff sim signoff/toula.toml stability --corner tt --at iload=...` on the extracted core, loop
-broken between FB and INP by Middlebrook's double injection:
+broken between FB and INP by Middlebrook's double injection, at code 4 and at the trim's ends
+(2026-12-25; the code 4 figures at no load, 10 µA and 2 mA and the code 0 and 7 figures at no load
+and 10 µA are also those of the CI run):
 
-| Load | Phase margin | Crossover |
-|---|---|---|
-| 0 | 52.9° | 53 kHz |
-| 2 µA | 51.6° | 136 kHz |
-| 10 µA | 68.1° | 227 kHz |
-| 2 mA | 95.5° | 253 kHz |
+| Load | Phase margin | Crossover | Code 0 | Code 7 |
+|---|---|---|---|---|
+| 0 | 52.7° | 52 kHz | 51.8° | 53.4° |
+| 2 µA | 51.1° | 136 kHz | | |
+| 10 µA | 67.8° | 227 kHz | 67.2° | 68.2° |
+| 2 mA | 95.2° | 253 kHz | 94.9° | 95.5° |
 
 ### Gain from r_o
 
@@ -170,7 +222,8 @@ at 1.6 to 2.0 MHz.
 
 ## Model
 
-`model/toula.va` is a Verilog-A model of the whole regulator with the ports of `toula`. OpenVAF
+`model/toula.va` is a Verilog-A model of the whole regulator with the ports of `toula`, the three
+trim inputs included. OpenVAF
 compiles it (`make model` writes `build/model/toula.osdi`), and each block is a short set of
 equations:
 
@@ -181,28 +234,41 @@ equations:
 | Pass device | ispec times the square of softplus((VSG - vth) / 2 nvt), times (1 + lambda VSD) tanh(VSD / vknee); gate capacitance to VIN and VOUT | ispec, vth, nvt, lambda, vknee, cgs, cgd |
 | Replica | a fixed share of the pass current, through a soft clamp | replica, clamp, clamp_sharpness |
 | Passives | Cc, the two divider strings with Cff across the upper one, Cout, and the capacitance that the blocks and routes add to ground at FB and VOUT | cc, rtop, rbot, cff, cout, cfb, cvout |
+| Output trim | segments of one, two and four units under the lower string, each in parallel with a switch whose conductance is a tanh of its bit against half of VOUT, so the model has no event and the bits draw no current | trim_unit, trim_switch |
 | Dip comparator | VREF - FB through a first-order lag, then a ramp from the trip point with an exponential foot, raised to a power and bent over to its bound, pulled from GATE | tau_pull, trip, trip_slope, pull_span, pull_exponent, pull_max |
 | Bias | supply current of the bias cell | ibias |
 
 The `model` bench (`python3 -m toula.model`, a command bench) fits these parameters at each corner
 from short block runs on the same netlists as the other benches. It sweeps the pass device's gate
 and drain, the OTA's tail against the replica current, its input and output, and the comparator's
-static curve and its answer to 30 and 60 mV steps, and it reads the capacitances at 100 kHz. It then
+static curve and its answer to 30 and 60 mV steps, and it reads the capacitances at 100 kHz. The
+divider is read at each of the eight trim codes: rtop and rbot are the strings at code 4 (rbot
+without the trim segments), and trim_unit and trim_switch come from the lower string's steps. It then
 runs the 10 µA to 2 mA load step of `bench/load_step.inc` on the model and on the transistors and
-prints both undershoots and their difference. The route loads come from `spice/toula_core.spice`.
+prints both undershoots and their difference. It also steps the trim code from 0 to 7 at 150 µA on
+the model and on the transistors and prints VOUT at each code from both, with the worst difference
+as `trim_model_error_mv`. The route loads come from `spice/toula_core.spice`.
 
-Figures from one `signoff sim signoff/toula.toml model --corner CORNER` at each corner, on the
-extracted core:
+Figures from the `model` bench in the CI run named under Results, on the extracted core
+(`trim error` is the worst difference of VOUT over the eight codes):
 
-| Corner | Transistors | Model | Error | Bench time (run_s) |
-|---|---|---|---|---|
-| tt | 80.97 mV | 76.89 mV | 5.04 % | 45 s |
-| ss_cold | 80.17 mV | 75.61 mV | 5.69 % | 48 s |
-| ss_hot | 94.51 mV | 93.93 mV | 0.61 % | 50 s |
-| ff_hot | 81.06 mV | 77.31 mV | 4.62 % | 57 s |
-| ss_hot_low_rc | 86.64 mV | 84.14 mV | 2.88 % | 53 s |
+| Corner | Transistors | Model | Error | Trim error | Bench time (run_s) |
+|---|---|---|---|---|---|
+| tt | 81.15 mV | 77.02 mV | 5.09 % | 0.74 mV | 89 s |
+| ss_cold | 80.26 mV | 75.74 mV | 5.62 % | 0.32 mV | 109 s |
+| ss_hot | 94.64 mV | 94.06 mV | 0.61 % | 0.87 mV | 101 s |
+| ff_hot | 81.22 mV | 77.47 mV | 4.63 % | 1.22 mV | 100 s |
+| ss_hot_low_rc | 86.79 mV | 84.29 mV | 2.88 % | 0.85 mV | 94 s |
 
-The model dips a few millivolts less than the transistors at every corner. It covers the load step
+VOUT at each code at 150 µA at tt, from the same run:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors | 1.1810 V | 1.1855 V | 1.1902 V | 1.1949 V | 1.2000 V | 1.2048 V | 1.2099 V | 1.2149 V |
+| Model | 1.1803 V | 1.1847 V | 1.1895 V | 1.1942 V | 1.1992 V | 1.2041 V | 1.2091 V | 1.2141 V |
+
+The model's VOUT sits 0.7 mV under the transistors' at every code at tt, with the same steps. The
+model dips a few millivolts less than the transistors at every corner. It covers the load step
 from a regulated state. At power-up, with VIN near zero, its OTA can hold GATE below ground, which
 the transistors cannot.
 
@@ -210,7 +276,8 @@ the transistors cannot.
 ss_cold, ss_hot and ff_hot. It fits the parameters as `model` does and then runs the model alone
 over edge times from 0.2 to 10 µs and steps to 0.5, 1 and 2 mA, over supply frequency from 10 Hz
 to 10 MHz at 2 mA, and over load by a DC sweep. The bench has no row, so CI leaves it out, and
-`runs/model_records.md` keeps its figures beside the transistors' where these exist.
+`runs/model_records.md` keeps its figures beside the transistors' where these exist; it was made
+before the trim was built, with the divider of that time.
 
 ## Layout
 
@@ -227,10 +294,10 @@ sign-off configuration of kind analog (DRC, LVS and one row on the cell), and
 | toula_pass | 884 µm² | seven pass units and the replica in one finger row, replica at the end | VSG at 2 mA |
 | toula_miller | 6699 µm² | seven MIM units in one row | capacitance |
 
-The dip comparator, the divider with Cff and the output capacitor are not drawn yet and run from
-their schematics, and the routes between cells are not drawn either: `spice/toula_core.spice`
-keeps estimated loads for them. `tests/faults/bias_layout_diode_open.patch` opens the bias
-mirror's diode in the drawn cell, and the bias cell's LVS must catch it.
+The dip comparator, the divider with its trim and Cff, and the output capacitor are not drawn yet
+and run from their schematics, and the routes between cells are not drawn either:
+`spice/toula_core.spice` keeps estimated loads for them. `tests/faults/bias_layout_diode_open.patch`
+opens the bias mirror's diode in the drawn cell, and the bias cell's LVS must catch it.
 
 ## Running it
 
@@ -244,7 +311,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 `make tables` writes the gm/ID, ID/W, gm·r_o, r_o·ID, fT and VGS tables under `build/gmid/`, and
 `make sizing` prints each device's L, W, planned current, gm/ID, gm and r_o from them, and
 `make crossings` runs the crossing corners, `make plots` redraws the datasheet's curves and
-`make model` compiles the Verilog-A model. A single
+`make model` compiles the Verilog-A model. `make trim_record` runs the production trim on 30 dies at
+each of four corners and writes `runs/trim.md`; `make trim_sweep` writes every ordered pair of
+codes at three loads and four corners to `runs/trim_sweep.md`. A single
 bench at a single corner runs with `signoff sim signoff/toula.toml BENCH --corner tt`.
 
 The project needs ngspice (45), xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with the
@@ -259,11 +328,11 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `xschem/` | leaf cells with their symbols; `arrays.py` types out the four regular array cells |
 | `spice/` | hand-written top level, `toula` and `toula_core` (feedback node split for the stability bench) |
 | `bench/` | ngspice decks, one per bench |
-| `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts; the model bench and its fits |
+| `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts; the model bench and its fits; the production trim procedure (`trim.py`) and the `trim` bench that runs it on simulated dies (`trim_bench.py`) |
 | `model/` | Verilog-A model of the regulator |
 | `layout/` | Magic Tcl scripts, one per drawn cell |
-| `tools/` | device tables, the sizing report and the layout pictures |
+| `tools/` | device tables, the sizing report, the layout pictures, the datasheet curves and the pages of the records in `runs/` |
 | `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations (the regulator and each drawn cell), the locked limits and the pending list |
-| `runs/` | records of runs made once outside CI: the crossing corners and the load step with mismatch |
+| `runs/` | records of runs made once outside CI: the crossing corners, the load step with mismatch, the model alone, the production trim on 120 dies (`make trim_record`) and every ordered pair of trim codes (`make trim_sweep`) |
 | `doc/` | datasheet with its curves, design review, notes on each design failure, tool notes and the layout pictures |
