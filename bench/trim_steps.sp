@@ -13,27 +13,30 @@ rref refsrc vref 20k
 iload vout 0 pwl(0 0 15u 0 20u 150u)
 
 * code 4 from reset, down one code each 5 us from 60 us, then codes 0 to 7 from 75 us
-* Code 0 holds 20 us and every other code 15 us, so each plateau settles to within 0.05 mV.
+* Code 0 holds 35 us and every other code 30 us. After a step VOUT settles with a time constant
+* of about 4 us at ss_cold (0.24 mV short 15 us after a step, 6 uV short at 30 us), so each
+* plateau is read within 0.01 mV of its settled level.
 * Edges of 2 ns, with TRIM1 2 ns and TRIM2 4 ns after TRIM0, as a register's outputs would skew.
-vlevel0 level0 0 pwl(0 0 60u 0 60.002u 1 65u 1 65.002u 0 70u 0 70.002u 1 75u 1 75.002u 0
-+ 95u 0 95.002u 1 110u 1 110.002u 0 125u 0 125.002u 1 140u 1 140.002u 0 155u 0 155.002u 1
-+ 170u 1 170.002u 0 185u 0 185.002u 1)
-vlevel1 level1 0 pwl(0 0 60.002u 0 60.004u 1 70.002u 1 70.004u 0 110.002u 0 110.004u 1
-+ 140.002u 1 140.004u 0 170.002u 0 170.004u 1)
-vlevel2 level2 0 pwl(0 1 60.004u 1 60.006u 0 140.004u 0 140.006u 1)
+vlevel0 level0 0 pwl(0 0 60u 0 60.002u 1 65u 1 65.002u 0 70u 0 70.002u 1 75u 1 75.002u 0 110u 0
++ 110.002u 1 140u 1 140.002u 0 170u 0 170.002u 1 200u 1 200.002u 0 230u 0 230.002u 1 260u 1
++ 260.002u 0 290u 0 290.002u 1)
+vlevel1 level1 0 pwl(0 0 60.002u 0 60.004u 1 70.002u 1 70.004u 0 140.002u 0 140.004u 1
++ 200.002u 1 200.004u 0 260.002u 0 260.004u 1)
+vlevel2 level2 0 pwl(0 1 60.004u 1 60.006u 0 200.004u 0 200.006u 1)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
-* 400 ns steps read every step within 0.01 mV of 100 ns steps (tt and ss_cold), in two thirds of
-* the time; the figures are plateau means and the edges set their own steps.
-tran 400n 200u
+* 400 ns steps read the smallest and largest steps within 0.01 mV of 100 ns steps (tt and ss_cold,
+* 15 us plateaus), in two thirds of the time; the figures are plateau means and the edges set their
+* own steps.
+tran 400n 320u
 
 * last 4 us of each code
 meas tran vout_reset avg v(vout) from=56u to=60u
 let codes = vector(8)
 let index = 0
 while index < 8
-  let stop = 95u + 15u * index
+  let stop = 110u + 30u * index
   let start = stop - 4u
   meas tran plateau avg v(vout) from=$&start to=$&stop
   let codes[index] = plateau
@@ -42,7 +45,7 @@ while index < 8
   echo "vout_code$code_text = $vout_text"
   let index = index + 1
 end
-meas tran vbn_v avg v(xdut.xcore.vbn) from=190u to=200u
+meas tran vbn_v avg v(xdut.xcore.vbn) from=310u to=320u
 
 let steps = (codes[1,7] - codes[0,6]) * 1000
 let step_min_mv = vecmin(steps)

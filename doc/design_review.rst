@@ -239,7 +239,7 @@ architecture changes.
        an nfet there would need a gate above VOUT, and four times wider (W = 32 um) for about the
        same on-resistance, which it tracks over the corners less closely than an nfet would. A
        centring piece of the same
-       body (L = 9.2 um) sets code 4 on 1.2 V at the 150 uA trim load at tt: 1.2000 V in
+       body (L = 9.2 um) sets code 4 on 1.2 V at the 150 uA trim load at tt: 1.2001 V in
        ``trim_steps`` at tt. The ``trim`` bench counts dies whose code falls outside 0 to 7; none
        did at any corner.
      - ``trim_steps`` prints VOUT at code 4; rows ``trim_clipped`` (30 samples, four corners),
@@ -251,8 +251,8 @@ architecture changes.
        no simulation would show the mixing.
      - medium
      - Segments of res_xhigh_po_2p85 (L = 7 um, 5.05 kOhm at tt), the strings' own body; switches
-       nfet_01v8 W = 8 um, L = 0.15 um, two fingers, 0.22 kOhm at ss_hot; trim load 150 uA, where
-       VOUT is midway over load (``notes/trim.rst``). Steps 4.11 to 5.26 mV over every corner and
+       nfet_01v8 W = 8 um, L = 0.15 um, two fingers, 0.23 kOhm at ss_hot and 0.19 kOhm at ff_hot with the gate at 1.2 V; trim load 150 uA, where
+       VOUT is midway over load (``notes/trim.rst``). Steps 4.38 to 5.27 mV over every corner and
        30 samples in the CI run of 2026-12-25; error after trim at most 7 mV over 120 dies.
      - rows ``trim_step_smallest`` and ``trim_step_largest`` with their ``_mismatch`` and
        ``_temperature`` rows (``trim_steps``); rows ``trim_error`` and ``trim_clipped``

@@ -30,7 +30,7 @@ FB_STEP_START = 2.0025e-6
 # read over the last TRIM_WINDOW of its plateau
 TRIM_CODES = decks.TRIM_CODES
 TRIM_FIRST_END = 60e-6
-TRIM_HOLD = 15e-6
+TRIM_HOLD = 30e-6
 TRIM_WINDOW = 4e-6
 TRIM_EDGE = 2e-9
 

@@ -8,7 +8,7 @@ RESET_CODE = 4
 LOWEST_CODE = 0
 HIGHEST_CODE = 7
 
-# mean step of codes 0 to 7 at the trim load at tt (trim_steps: 1.1811 V to 1.2149 V)
+# mean step of codes 0 to 7 at the trim load at tt (trim_steps: 1.1810 V to 1.2149 V, 4.84 mV)
 NOMINAL_STEP_V = 4.8e-3
 
 # test conditions

@@ -169,7 +169,7 @@ for index, (top, bottom, count, bit) in enumerate(segments):
         lines += segment(unit, x, 500 + 100 * step, nodes[step], nodes[step + 1],
                          "5k trim unit, xhigh_po like the strings" if step == 0 else "trim unit")
         unit += 1
-    lines += switch("MS%d" % count, x + 180, 500, top, bottom, bit, "shorts %d unit%s, under 0.25k at ss_hot"
+    lines += switch("MS%d" % count, x + 180, 500, top, bottom, bit, "shorts %d unit%s, 0.23k at ss_hot, gate at 1.2 V"
                     % (count, "s" if count > 1 else ""))
 
 # upper string, always in: three trim units for the 15k that code 4 leaves below,

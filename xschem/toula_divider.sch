@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 660 500 0 0 {name=lMS4g lab=TRIM2}
 C {devices/lab_pin.sym} 700 470 0 1 {name=lMS4d lab=foot}
 C {devices/lab_pin.sym} 700 530 0 1 {name=lMS4s lab=tap2}
 C {devices/lab_pin.sym} 700 500 0 1 {name=lMS4b lab=VSS}
-T {shorts 4 units, under 0.25k at ss_hot} 640 560 0 0 0.2 0.2 {}
+T {shorts 4 units, 0.23k at ss_hot, gate at 1.2 V} 640 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 860 500 0 0 {name=R13 L=7 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 860 470 0 1 {name=lR13p lab=tap2}
 C {devices/lab_pin.sym} 860 530 0 1 {name=lR13m lab=trim1_1}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1020 500 0 0 {name=lMS2g lab=TRIM1}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=lMS2d lab=tap2}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=lMS2s lab=tap1}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=lMS2b lab=VSS}
-T {shorts 2 units, under 0.25k at ss_hot} 1000 560 0 0 0.2 0.2 {}
+T {shorts 2 units, 0.23k at ss_hot, gate at 1.2 V} 1000 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1220 500 0 0 {name=R15 L=7 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=lR15p lab=tap1}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=lR15m lab=VSS}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=lMS1g lab=TRIM0}
 C {devices/lab_pin.sym} 1420 470 0 1 {name=lMS1d lab=tap1}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=lMS1s lab=VSS}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=lMS1b lab=VSS}
-T {shorts 1 unit, under 0.25k at ss_hot} 1360 560 0 0 0.2 0.2 {}
+T {shorts 1 unit, 0.23k at ss_hot, gate at 1.2 V} 1360 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 500 0 0 {name=R16 L=7 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 470 0 1 {name=lR16p lab=upper4}
 C {devices/lab_pin.sym} 0 530 0 1 {name=lR16m lab=keep1}

@@ -18,8 +18,21 @@ itself was fine.
 
 Fix: the deck walks down from code 4 one code every 5 us, holds code 0 for 20 us and then steps
 up one code every 15 us, reading each code over the last part of its plateau. The step from 0 to 1
-then reads 4.42 mV at tt, in line with the others. It is the same rule that the datasheet gives an
-integrator: one step at a time, at least 20 us apart.
+then read 4.42 mV at tt, in line with the others.
+
+That fix was not whole. A review of the bench after the CI run of 2026-12-25 ran ss_cold with
+100 us plateaus and wrote VOUT out: after each step VOUT settles with a time constant of about
+4 us, and 15 us after a step it is still 0.22 to 0.25 mV short of its settled level (65 to 76 uV at
+20 us, 5 to 6 uV at 30 us). Every code but 0 was read at the same lag, so most steps came out
+nearly right, but code 0, held longer, was read settled and code 1 short: the first step read
+4.23 mV at ss_cold against 4.53 mV settled. The bench therefore understated the smallest step by
+about 0.3 mV at ss_cold and by about 0.1 mV at tt.
+
+Second fix: code 0 holds 35 us and every other code 30 us, so each is read within 0.01 mV of its
+settled level; the model bench's trim run holds each code 30 us as well. The smallest step over the
+corners then reads 4.45 mV (ss_hot_low_rc) and 4.38 mV with mismatch, and the tt table moved by at
+most 0.1 mV. ``trim_change`` reads VOUT 20 us after each write, as the datasheet's rule allows, and
+its figures (a 1 mV band and pull-down peaks) are not moved by 76 uV.
 
 Trim load too light
 -------------------
@@ -69,7 +82,7 @@ benches: the stability bench at ss_cold and 2 mA and one no-load mismatch sample
 printed ``out of range for ^`` during source stepping, and the supply rejection bench at tt found
 a point with no loop gain and then VOUT at 1.80 V. The res_xhigh_po body's resistance is
 rbody (1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2)) with Efac about 1/L per um, so it falls to zero and
-turns negative near 50 V across a 7 um trim unit (330 V across a 47.5 um string unit). The eleven
+turns negative near 50 V across a 7 um trim unit (320 V across a 47.5 um string unit). The eleven
 short units of the trim make that reachable by a wild Newton step, and the node behind such a
 unit is left with no conductance (ngspice warned of a singular matrix at the units' inner nodes).
 

@@ -92,10 +92,10 @@ rows use 30 fixed-seed samples at each corner named.
 | ramp_ripple (own) | ≤ 1 mV | 0.015 mV | 0.017 mV, ss_hot_low_rc | boost_band | met |
 | comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
 | pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
-| trim_step_smallest (own) | ≥ 4 mV | 4.43 mV | 4.23 mV, ss_cold | trim_steps | met |
-| trim_step_largest (own) | ≤ 6 mV | 5.08 mV | 5.15 mV, ss_hot_low_rc | trim_steps | met |
-| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.11 mV, ss_cold; 5.26 mV, tt | trim_steps | met |
-| trim_step_smallest_temperature and _largest_temperature, tt at -20 and 85 °C (own) | 4 to 6 mV | | 4.42 mV, 85 °C; 5.09 mV, 85 °C | trim_steps | met |
+| trim_step_smallest (own) | ≥ 4 mV | 4.52 mV | 4.45 mV, ss_hot_low_rc | trim_steps | met |
+| trim_step_largest (own) | ≤ 6 mV | 5.08 mV | 5.16 mV, ss_hot_low_rc | trim_steps | met |
+| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.38 mV, ff_hot; 5.27 mV, tt | trim_steps | met |
+| trim_step_smallest_temperature and _largest_temperature, tt at -20 and 85 °C (own) | 4 to 6 mV | | 4.50 mV, 85 °C; 5.10 mV, 85 °C | trim_steps | met |
 | trim_error, 30 dies a corner (own) | ≤ 12 mV | 5.64 mV | 6.98 mV, ss_cold | trim | met |
 | trim_clipped, 30 dies a corner (own) | 0 | 0 | 0 | trim | met |
 | phase_margin_trim_ends, codes 0 and 7, no load and 10 µA (own) | ≥ 45° | 51.8° | 50.4°, ff_hot, code 0, no load | stability | met |
@@ -112,7 +112,7 @@ rejection falls by about 0.008 dB per millivolt of VOUT; nothing in the leaves t
 schematics raises it, and the lever, more OTA tail current at heavy load, changes the drawn OTA
 (`doc/notes/trim.rst`). `signoff/pending` also lists the aims that are missed and one mismatch
 sample of the load step that is not judged by a row. Ground current at ff_hot with 2 mA (9.77 µA)
-and undershoot at ss_hot (94.6 mV; one of 30 mismatch samples there reaches 100.08 mV,
+and undershoot at ss_hot (94.6 mV; one of 30 mismatch samples there reaches 100.23 mV,
 `runs/load_step_mismatch.md`) are met with little to spare. `trim_change_settle` reads 0 because a
 single step moves VOUT by 0.4 %, inside the 1 % band from the start; the bench also prints the time
 to come within 1 mV, 4.0 to 9.9 µs. Each drawn cell's own configuration
@@ -129,7 +129,7 @@ tt in the CI run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| VOUT | 1.1810 V | 1.1855 V | 1.1902 V | 1.1949 V | 1.2000 V | 1.2048 V | 1.2099 V | 1.2149 V |
+| VOUT | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
 
 The production procedure (`toula/trim.py`) reads VOUT once at 27 °C, 1.8 V and 150 µA at code 4
 and writes code = 4 + round((1.2 V - VOUT) / 4.8 mV), refusing a code outside 0 to 7 and a reading
@@ -180,7 +180,7 @@ tt it dips 141 mV and overshoots 246 mV (`load_step_fast`, printed). A step from
 and back with 1 µs edges dips 69 mV and overshoots 69 mV at tt (`load_step_light`, printed). These
 three are single `signoff sim` runs at tt on the extracted core, made again on 2026-12-25 with the
 trim at code 4. With 30 mismatch samples at ss_hot
-on the extracted core the undershoot spans 90.5 to 100.1 mV (`runs/load_step_mismatch.md`).
+on the extracted core the undershoot spans 90.7 to 100.2 mV (`runs/load_step_mismatch.md`, 2026-12-25).
 
 ### Crossings of the ranges
 
@@ -252,20 +252,22 @@ as `trim_model_error_mv`. The route loads come from `spice/toula_core.spice`.
 Figures from the `model` bench in the CI run named under Results, on the extracted core
 (`trim error` is the worst difference of VOUT over the eight codes):
 
-| Corner | Transistors | Model | Error | Trim error | Bench time (run_s) |
-|---|---|---|---|---|---|
-| tt | 81.15 mV | 77.02 mV | 5.09 % | 0.74 mV | 89 s |
-| ss_cold | 80.26 mV | 75.74 mV | 5.62 % | 0.32 mV | 109 s |
-| ss_hot | 94.64 mV | 94.06 mV | 0.61 % | 0.87 mV | 101 s |
-| ff_hot | 81.22 mV | 77.47 mV | 4.63 % | 1.22 mV | 100 s |
-| ss_hot_low_rc | 86.79 mV | 84.29 mV | 2.88 % | 0.85 mV | 94 s |
+| Corner | Transistors | Model | Error | Trim error |
+|---|---|---|---|---|
+| tt | 81.15 mV | 77.02 mV | 5.09 % | 0.74 mV |
+| ss_cold | 80.26 mV | 75.74 mV | 5.62 % | 0.33 mV |
+| ss_hot | 94.64 mV | 94.06 mV | 0.61 % | 0.87 mV |
+| ff_hot | 81.22 mV | 77.47 mV | 4.63 % | 1.22 mV |
+| ss_hot_low_rc | 86.79 mV | 84.29 mV | 2.88 % | 0.85 mV |
+
+The bench takes one to two minutes a corner.
 
 VOUT at each code at 150 µA at tt, from the same run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Transistors | 1.1810 V | 1.1855 V | 1.1902 V | 1.1949 V | 1.2000 V | 1.2048 V | 1.2099 V | 1.2149 V |
-| Model | 1.1803 V | 1.1847 V | 1.1895 V | 1.1942 V | 1.1992 V | 1.2041 V | 1.2091 V | 1.2141 V |
+| Transistors | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
+| Model | 1.1803 V | 1.1848 V | 1.1896 V | 1.1943 V | 1.1993 V | 1.2042 V | 1.2092 V | 1.2142 V |
 
 The model's VOUT sits 0.7 mV under the transistors' at every code at tt, with the same steps. The
 model dips a few millivolts less than the transistors at every corner. It covers the load step

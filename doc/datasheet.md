@@ -87,9 +87,8 @@ row:
 | Overshoot at power-up | 10 µs ramp, 10 µA and 2 mA | none; the peak equals the final level |
 | Supply rejection | 100 kHz, 2 mA | 8.1 dB |
 
-With 30 mismatch samples at ss_hot the undershoot spanned 90.5 mV to 100.1 mV in a run made before
-the trim was built, so one sample in 30 exceeded the 100 mV limit there
-(`runs/load_step_mismatch.md`).
+With 30 mismatch samples at ss_hot the undershoot spans 90.7 mV to 100.2 mV (a `signoff sim` run
+on 2026-12-25), so one sample in 30 exceeds the 100 mV limit there (`runs/load_step_mismatch.md`).
 
 ## Output trim
 
@@ -125,10 +124,10 @@ under Electrical characteristics:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| VOUT | 1.1810 V | 1.1855 V | 1.1902 V | 1.1949 V | 1.2000 V | 1.2048 V | 1.2099 V | 1.2149 V |
+| VOUT | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
 
-A step is 4.4 to 5.1 mV at tt, 4.2 to 5.1 mV over the four corners, 4.4 to 5.1 mV for tt at
--20 °C and 85 °C, and 4.1 to 5.3 mV with 30 mismatch samples at each corner, so VOUT rises with the
+A step is 4.5 to 5.1 mV at tt, 4.5 to 5.1 mV over the four corners, 4.5 to 5.1 mV for tt at
+-20 °C and 85 °C, and 4.4 to 5.3 mV with 30 mismatch samples at each corner, so VOUT rises with the
 code at every corner.
 
 ### Production procedure

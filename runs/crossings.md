@@ -6,7 +6,8 @@ crossings that they leave out, with `runs/crossings.toml`, on the schematic netl
 part of CI. The figures below are from that command on 2026-12-25, on the design with the output
 trim at code 4 (its bits driven through 10 kOhm as the register drives them), the dip comparator,
 its bleed, the 48/4 um OTA mirror and Cc of 11.2 pF. It took 6.2 minutes on one core while a
-sign-off run shared the machine.
+sign-off run shared the machine. The trim_steps rows were run again on the same day, alone, once
+its plateaus had been lengthened to 30 us (`doc/notes/trim.rst`).
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -33,9 +34,9 @@ sign-off run shared the machine.
 | boost_rest pull_rest_na | 0.00 | 13.10 | 2.87 | 0.04 |
 | boost_rest ripple_rest_mv | 0.001 | 0.000 | 0.000 | 0.007 |
 | boost_band ramp_ripple_mv | 0.012 | 0.015 | 0.015 | 0.007 |
-| trim_steps vout_code4_v | 1.2012 | 1.2014 | 1.2029 | 1.1998 |
-| trim_steps step_min_mv | 4.30 | 4.47 | 4.43 | 4.33 |
-| trim_steps step_max_mv | 5.07 | 5.11 | 5.16 | 5.07 |
+| trim_steps vout_code4_v | 1.2014 | 1.2014 | 1.2029 | 1.2000 |
+| trim_steps step_min_mv | 4.53 | 4.49 | 4.45 | 4.57 |
+| trim_steps step_max_mv | 5.08 | 5.12 | 5.16 | 5.08 |
 
 Every block works at every crossing, the output holds and every figure that has a row in
 `signoff/toula.toml` would meet it here. Every trim step lies between 4 and 6 mV, and code 4 sits
