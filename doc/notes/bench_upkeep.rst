@@ -18,6 +18,15 @@ gated a row at the time, so the sign-off run did not show it.
 - ``tools/sizing.py`` had no planned current for the comparator's devices and the old tail and
   clamp currents, and CI stopped in ``make build``. The plan now follows the budget bench at 10 uA.
 
+Sizing report and the trim switches
+-----------------------------------
+
+The first clean-clone CI run with the trim (2026-12-25) stopped in ``make build``: ``tools/sizing.py``
+had no planned current for the divider's three trim switches and the pfet stand-in, which the
+full sign-off runs made while building the trim never pass through. Fix: the plan lists them as
+switches at code 4 (on or off), since a switch in triode carries its current with almost no VDS,
+where the saturation tables say nothing.
+
 CI time with the trim
 ---------------------
 
