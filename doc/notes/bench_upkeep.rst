@@ -45,3 +45,5 @@ ringing. ``load_step`` and ``boost_band`` keep their 10 ns steps.
 
 The next clean-clone CI run (2026-12-25) took 17 minutes, 16 of them in ``signoff/toula.toml``,
 and every one of its 1470 figures agreed with the run before the change within 0.1 %.
+With the trim_steps plateaus lengthened to 30 us (``notes/trim.rst``) the whole of CI took
+19 minutes.

@@ -50,8 +50,9 @@ VSS, TRIM0, TRIM1 and TRIM2.
 The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone on 2026-12-25, with the output trim at code 4. It took 16 minutes on 8 cores, and the
-whole of CI 17 minutes.
+clone on 2026-12-25, with the output trim at code 4, in the last such run (commit c2b81e7). It
+took 17.5 minutes on 8 cores, and the whole of CI 19 minutes. An earlier CI run that day, before
+the trim_steps plateaus were lengthened, gave every figure but the trim steps' within 0.001 %.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
 their extracted layouts; the dip comparator, the divider with its trim and Cff, and the output
 capacitor run from their schematics, and the routes between cells carry estimated loads. The
