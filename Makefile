@@ -5,17 +5,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function regulation quiescent stability load_step supply_rejection power_up dropout bias_startup ota_gain
 
-.PHONY: all typical build netlists layout pictures plots tables sizing model records trim_record test pytest signoff crossings clean
+.PHONY: all typical build netlists layout merged pictures plots tables sizing model records trim_record test pytest signoff crossings clean
 
 all: typical
 
 # whole regulator at the typical corner
-typical: netlists
+typical: netlists layout merged
 	@for bench in $(TYPICAL_BENCHES); do \
 	  signoff sim signoff/toula.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 
-build: netlists layout tables sizing
+build: netlists layout merged tables sizing
 
 netlists: $(NETLISTS)
 
@@ -35,7 +35,7 @@ pictures: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/toula_*.gds
 
 # datasheet curves at tt, committed under doc/datasheet
-plots: netlists layout
+plots: netlists layout merged
 	$(PYTHON) tools/datasheet_plots.py
 
 build/layout/%.gds: layout/%.tcl
@@ -43,6 +43,16 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+# Magic's extraction of the drawn transistor cells with their parallel fingers merged, which the
+# main configuration simulates (its extracted key)
+MERGED := $(patsubst %,build/merged/%.spice,toula_bias toula_ota toula_pass)
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds tools/merge_fingers.py signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 tables: build/gmid/.done
 
@@ -63,7 +73,7 @@ build/model/toula.osdi: model/toula.va
 # the fitted model alone at four corners, outside CI, written to runs/model_records.md
 RECORDS_COMMAND := signoff sim signoff/toula.toml model_records --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/signoff
 
-records: netlists layout
+records: netlists layout merged
 	@mkdir -p build/records
 	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
 	$(RECORDS_COMMAND) >build/records/log.txt 2>&1; status=$$?; cat build/records/log.txt; \
@@ -73,7 +83,7 @@ records: netlists layout
 # the production trim on 30 simulated dies at four corners, written to runs/trim.md
 TRIM_COMMAND := signoff sim signoff/toula.toml trim --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/trim/signoff
 
-trim_record: netlists layout
+trim_record: netlists layout merged
 	@mkdir -p build/trim
 	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
 	$(TRIM_COMMAND) >build/trim/log.txt 2>&1; status=$$?; cat build/trim/log.txt; \
@@ -84,7 +94,7 @@ trim_record: netlists layout
 TRIM_SWEEP_COMMAND := signoff sim signoff/toula.toml trim_sweep --corner tt,ss_cold,ss_hot,ff_hot --at iload=0,10u,2m -j 3 --out build/trim_sweep/signoff
 
 .PHONY: trim_sweep
-trim_sweep: netlists layout
+trim_sweep: netlists layout merged
 	@mkdir -p build/trim_sweep
 	@date=$$(date -u '+%Y-%m-%d %H:%M UTC'); start=$$(date +%s); \
 	$(TRIM_SWEEP_COMMAND) >build/trim_sweep/log.txt 2>&1; status=$$?; cat build/trim_sweep/log.txt; \
@@ -96,7 +106,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout merged
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \

@@ -2,8 +2,8 @@ TOULA dip comparator held in its band: loop gain between FB and INP
 * The regulator is built from the cells of toula_core so that its comparator reads VREF
 * through an offset, which holds the comparator part way on while the OTA keeps FB at VREF.
 xbias   lvin 0 lvbn toula_bias
-xota    lvin 0 lvbn lisense linp lvref lgate lsense toula_ota
-xboost  lvin 0 lvbn lsense linp lboostref lgate toula_boost
+xota    lvin 0 lvbn lisense linp lvref lgate lsense ltail toula_ota
+xboost  lvin 0 lvbn lsense linp lboostref lgate ltail toula_boost
 xpass   lvin lgate lvout lisense toula_pass
 xmiller lgate lvout toula_miller
 xdiv    lvout lfb 0 ltrim0 ltrim1 ltrim2 toula_divider

@@ -6,7 +6,10 @@ vsupply supply 0 {vdd}
 rsupply supply vin 1
 
 xbias vin 0 vbn toula_bias
-xboost vin 0 vbn sense fb vref gate toula_boost
+xboost vin 0 vbn sense fb vref gate ota_tail toula_boost
+
+* the OTA's tail node, which takes the steered fingers only at heavy load
+vtail ota_tail 0 0.15
 
 * SENSE from 1 uA, the clamped ISENSE level, into a copy of the OTA diode
 isense vin sense 1u

@@ -22,7 +22,12 @@ save v(vout) i(vsupply) i(vloadsense)
 + @m.xdut.xcore.xota.xm8.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xota.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xota.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xboost.xmt.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmtf.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmts.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmtd.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmso.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmrs.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xboost.xmin.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xboost.xmbl.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xboost.xmpd.msky130_fd_pr__nfet_01v8[id]
 tran 20n 100u
@@ -36,7 +41,12 @@ meas tran tail_copy avg @m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[id] from
 meas tran replica avg @m.xdut.xcore.xota.xm8.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
 meas tran clamp_ref_a avg @m.xdut.xcore.xota.xm12.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
 meas tran clamp_ref_b avg @m.xdut.xcore.xota.xm13.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-meas tran comparator_tail avg @m.xdut.xcore.xboost.xmt.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran comparator_fixed avg @m.xdut.xcore.xboost.xmtf.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran comparator_steered avg @m.xdut.xcore.xboost.xmts.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran comparator_shed avg @m.xdut.xcore.xboost.xmtd.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran into_ota avg @m.xdut.xcore.xboost.xmso.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran detector_sink avg @m.xdut.xcore.xboost.xmrs.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
+meas tran inverter_sink avg @m.xdut.xcore.xboost.xmin.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
 meas tran comparator_bleed avg @m.xdut.xcore.xboost.xmbl.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
 meas tran pull_down avg @m.xdut.xcore.xboost.xmpd.msky130_fd_pr__nfet_01v8[id] from=80u to=100u
 meas tran vout_avg avg v(vout) from=80u to=100u
@@ -47,12 +57,14 @@ let tail_fixed_ua = abs(tail_fixed) * 1e6
 let tail_copy_ua = abs(tail_copy) * 1e6
 let replica_ua = abs(replica) * 1e6
 let clamp_reference_ua = (abs(clamp_ref_a) + abs(clamp_ref_b)) * 1e6
-let comparator_ua = (abs(comparator_tail) + abs(comparator_bleed)) * 1e6
+let steered_ua = abs(into_ota) * 1e6
+let comparator_ua = (abs(comparator_fixed) + abs(comparator_steered) + abs(comparator_shed) + abs(comparator_bleed)) * 1e6 - steered_ua
+let detector_ua = (abs(detector_sink) + abs(inverter_sink)) * 1e6
 let pull_down_na = abs(pull_down) * 1e9
 let divider_ua = vout_avg / 1.2e6 * 1e6
 let total_ua = (-supply_a - load_a) * 1e6
-let other_ua = total_ua - bias_core_ua - vbn_branch_ua - tail_fixed_ua - tail_copy_ua - replica_ua - clamp_reference_ua - comparator_ua
-print bias_core_ua vbn_branch_ua tail_fixed_ua tail_copy_ua replica_ua clamp_reference_ua comparator_ua pull_down_na total_ua other_ua
+let other_ua = total_ua - bias_core_ua - vbn_branch_ua - tail_fixed_ua - tail_copy_ua - replica_ua - clamp_reference_ua - steered_ua - comparator_ua - detector_ua
+print bias_core_ua vbn_branch_ua tail_fixed_ua tail_copy_ua steered_ua replica_ua clamp_reference_ua comparator_ua detector_ua pull_down_na total_ua other_ua
 .endc
 
 .param iload=0

@@ -30,7 +30,7 @@ rinn reference inn 50k
 vgate gate_hold 0 {vdd - 0.5}
 rgate gate_hold gate 100
 
-xota vin 0 vbn isense inp inn gate sense toula_ota
+xota vin 0 vbn isense inp inn gate sense ota_tail toula_ota
 
 .control
 save v(vbn) v(replica_drive) i(vsense) i(vgate) v(isense) i(vbias)

@@ -34,7 +34,7 @@ rinp drive inp 10k
 vinp_short drive_short 0 0.6 ac 1
 rinp_short drive_short inp_short 10k
 
-xota vin 0 vbn isense inp inn gate sense toula_ota
+xota vin 0 vbn isense inp inn gate sense ota_tail toula_ota
 xota_short vin 0 vbn isense_short inp_short inn gate_short ota_short
 
 * GATE loads: the Miller cell to ground and the pass device's gate (7 x 128/0.2 um)
@@ -69,11 +69,11 @@ XM2 GATE INN tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.75 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1
+XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XM6 tail sense VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32
+XM6 tail sense VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=112 nf=28
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -109,7 +109,7 @@ XM10 stack stack VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 
 .control
 save v(vin) v(vbn) v(replica_drive) v(inp) v(inp_short) v(gate) v(gate_short) i(vsense)
-+ v(xota.mirror) v(xota.tail) v(xota_short.tail)
++ v(xota.mirror) v(ota_tail) v(xota_short.tail)
 
 * replica gate for 0.6 uA
 dc vreplica 0 1.8 0.002
@@ -126,7 +126,7 @@ let miss = abs(v(gate) - v(vin) + 0.7)
 set miss_mid = $&miss
 let vbn = v(vbn)
 set vbn = $&vbn
-let tail_node = v(xota.tail)
+let tail_node = v(ota_tail)
 set tail_node = $&tail_node
 let isense = i(vsense) * 1e6
 set isense = $&isense

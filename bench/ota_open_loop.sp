@@ -20,7 +20,7 @@ rinn reference inn 50k
 vinp drive 0 0.6 ac 1
 rinp drive inp 10k
 
-xota vin 0 vbn isense inp inn gate sense toula_ota
+xota vin 0 vbn isense inp inn gate sense ota_tail toula_ota
 
 * GATE load: the Miller cell to VOUT, held at the regulated level, and the pass device with its
 * replica, drain at 1.2 V and replica drain at 0.5 V

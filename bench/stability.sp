@@ -10,6 +10,9 @@ vrefsrc refsrc 0 0.6
 rref refsrc vref 20k
 iload vout 0 {iload}
 
+* the domain's own capacitance at VOUT, beside the 50 pF of toula_cout
+cextra vout 0 {cextra}
+
 * probe: zero volts and zero amps at DC, so the operating point is the closed loop's
 vprobe inp fb dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
@@ -93,5 +96,6 @@ end
 .endc
 
 .param iload=10u
+.param cextra=0
 .param code=4
 .end

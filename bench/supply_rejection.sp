@@ -21,6 +21,8 @@ save v(vout) v(vin) v(xdut.xcore.vbn)
 * operating point, or to one whose small-signal matrix carries no loop gain, so that VOUT follows
 * VIN even at 10 Hz. The first search steps the sources alone, in 100 fixed steps, the second is
 * ngspice's own, and the third steps the sources alone again in 50 steps, which lands elsewhere.
+* The fourth ramps the supplies over 20 us in a transient, as a power-up does; its point sits a few
+* millivolts of VOUT off the DC one, so it comes last.
 option srcsteps=100
 * The res_xhigh_po body's resistance falls with the voltage across it and turns negative near
 * 50 V across a 7 um trim unit, so a wild Newton step during the search can leave a node with no
@@ -30,13 +32,16 @@ option rshunt=1e12
 optran 0 0 1 100n 10u 0
 let searches = 0
 let usable = 0
-while searches < 3 & usable = 0
+while searches < 4 & usable = 0
   if searches = 1
     optran 1 0 1 100n 10u 0
   end
   if searches = 2
     option srcsteps=50
     optran 0 0 1 100n 10u 0
+  end
+  if searches = 3
+    optran 0 0 0 100n 100u 20u
   end
   op
   let vbn_v = v(xdut.xcore.vbn)

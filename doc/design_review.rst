@@ -13,7 +13,8 @@ requirements and a summary of the built circuit; that reviewer built a transisto
 plan from its sizes and ran about 330 short ngspice cases on it. R21 to R25 come from the review
 of the plan's output trim, macro and integration limits, held by one reviewer with only the
 specification, the changed plan, the README of the built design and the built divider's netlist,
-who worked the cases by hand with no simulation. Findings are worked through again when the
+who worked the cases by hand with no simulation. S1 to S5 come from the review of the steering of
+the comparator's tail to the OTA, held the same way. Findings are worked through again when the
 architecture changes.
 
 .. list-table::
@@ -223,11 +224,14 @@ architecture changes.
        stability run with extra capacitance made after the review gave 47.6 degrees with 20 pF
        more at tt and 42.2 degrees with 50 pF.
      - high
-     - Open. Cout is a total; the datasheet is to state the largest extra capacitance that keeps
-       45 degrees everywhere, held by a row, and ``toula_cout`` is to be built of units so that an
-       integrator can take MIM off.
-     - open: ``stability`` with an extra-capacitance parameter at no load, 2 uA, 10 uA and 2 mA,
-       every corner, with 30 samples at no load, and a row at the stated limit
+     - Cout is a total. The stability bench takes the domain's capacitance as ``cextra``. With the
+       OTA's fixed tail cut from 0.33 to 0.22 uA, which slows the no-load loop, 50 pF more keeps
+       at least 46.7 degrees at the five corners and four loads and 45.6 degrees over 30 samples
+       at no load at each of the five, against 43.7 degrees at tt with the old tail
+       (``notes/extra_capacitance.rst``). The datasheet states 50 pF. ``toula_cout`` built of
+       units comes with its drawing.
+     - rows ``phase_margin_extra_cap`` (no load, 2 uA, 10 uA, 2 mA, every corner) and
+       ``phase_margin_extra_cap_mismatch`` (no load, 30 samples, five corners), both at 50 pF
    * - R22
      - Code 4 is 15 mV low. With equal strings and the segments under the lower one, code 4 leaves
        15 kOhm in the lower string, VOUT is 1.185 V and the built loop sits another 3 to 11 mV
@@ -252,8 +256,8 @@ architecture changes.
      - medium
      - Segments of res_xhigh_po_2p85 (L = 7 um, 5.05 kOhm at tt), the strings' own body; switches
        nfet_01v8 W = 8 um, L = 0.15 um, two fingers, 0.23 kOhm at ss_hot and 0.19 kOhm at ff_hot with the gate at 1.2 V; trim load 150 uA, where
-       VOUT is midway over load (``notes/trim.rst``). Steps 4.38 to 5.27 mV over every corner and
-       30 samples in the CI run of 2026-12-25; error after trim at most 7 mV over 120 dies.
+       VOUT is midway over load (``notes/trim.rst``). Steps 4.41 to 5.43 mV over every corner and
+       30 samples in the CI run of 2026-12-26; error after trim at most 7.05 mV over 120 dies.
      - rows ``trim_step_smallest`` and ``trim_step_largest`` with their ``_mismatch`` and
        ``_temperature`` rows (``trim_steps``); rows ``trim_error`` and ``trim_clipped``
        (``trim``); the material named in the divider's comments
@@ -276,3 +280,81 @@ architecture changes.
      - low
      - Open. Budget of about 52,000 um2; the bias or comparator may sit under the output capacitor.
      - open: the macro's configuration, which prints its area against the budget in the datasheet
+
+Review of the tail steering
+---------------------------
+
+The dip comparator's tail buys nothing at a steady heavy load, while the OTA's tail sets the
+crossover that supply rejection needs there. The change steers most of the comparator's tail into
+the OTA's tail above a few hundred microamps of load, with a load detector made of a small pass
+replica against a VBN sink. One reviewer who had only the specification, the plan and a note of
+the change with its sizes and trial figures worked cases through it with hand estimates and small
+Python models, and ran no circuit. S1 was also seen in a trial run before the review came back.
+The fixes are in the built design, and the runs named below were made on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 27 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Pull-down rest current at heavy load. With four tail fingers left in the comparator its
+       tail node, and with it Z, rests about 80 mV higher at ff_hot, and the pull-down leaks about
+       seven times more. A trial at ff_hot with 30 samples read up to 60 nA at 2 mA against the
+       50 nA limit.
+     - high
+     - The pull-down's source opens through a switch (MPS, gate LIGHT) above the turn-over, so
+       the comparator cannot act there. A switch that held Z at VSS was tried first and drew 7 uA
+       through the FB units, which then conduct from the tail into Z (``notes/steering.rst``).
+     - rows ``boost_rest_current`` and ``boost_rest_current_mismatch`` (their 2 mA plateau is
+       above the turn-over at every corner)
+   * - S2
+     - Steering during the dip. The dip's bottom comes 0.2 us into the 10 uA to 2 mA ramp, with
+       90 to 125 uA in the pass device, and a mismatch sample can put the turn-over near there;
+       the comparator then loses its tail before the bottom.
+     - medium-high
+     - 0.2 pF on HEAVY (MCD) and the replica widened to 0.84 um: HEAVY reaches 0.6 V 1.2 to 2.6 us
+       into the ramp at the four corners, against the bottom at 0.2 us (probe runs of the load step
+       on 2026-12-26, not in CI); in the sample that dips deepest at ss_hot it rises 1.3 us after
+       the bottom. The switches are not
+       break-before-make; both tails share current for the microsecond or two while LIGHT falls,
+       after the dip.
+     - rows ``undershoot`` at every corner and ``undershoot_mismatch`` (30 samples at ss_hot)
+   * - S3
+     - Detector range. One small replica and one sink spread the turn-over from about 50 to
+       900 uA over 3 sigma, so steering could be part-way at 2 mA at ff_hot.
+     - medium
+     - Replica 0.84/0.5 um (about 9 mV sigma) against a 45 nA sink. On a slow ramp up the
+       turn-over reads 193 to 585 uA over the corners and 151 to 809 uA over 30 samples at ss_cold
+       and ff_hot in the CI run of 2026-12-26; HEAVY is above 0.99 of VIN at 2 mA. No hysteresis
+       was added (S4).
+     - rows ``steer_turn_over``, ``steer_turn_over_mismatch``, ``steer_light`` and ``steer_full``
+       (``steering``)
+   * - S4
+     - The steering closes a slow loop through GATE, the detector and the OTA's tail, whose gain
+       near the turn-over is close to one, and a run that starts at its operating point would not
+       show it ring.
+     - medium
+     - None. Runs at tt and ss_hot that stepped the load by 5 % either side of the turn-over with
+       1 us edges, and the supply by 10 mV, show no ringing; VOUT moves by up to 1.0 mV over tens of
+       microseconds as HEAVY settles, since the detector's node is slow half-way (probe runs, not
+       in CI).
+     - row ``ramp_ripple`` (the 200 us ramp crosses the turn-over); ``steering``
+   * - S5
+     - Comparator in its band at heavy load, with a small tail, in the 0.3 to 2 mA step.
+     - low
+     - With S1's switch the comparator cannot pull down above the turn-over. The step from
+       0.3 mA dips 17 to 25 mV, and the step from 1 mA, where the loop acts alone at every corner,
+       5.8 to 8.9 mV.
+     - row ``undershoot_from_heavy`` (``load_step_heavy`` from 0.3 mA and from 1 mA, which is
+       above the turn-over at every corner and sample)
+
+Checked and found sound by the reviewer: the headroom of the steered fingers and switches at
+ss_cold (about 45 mV above saturation), the detector's state at 10 uA and at power-up (GATE alone
+sets it, so nothing latches), the ground current at ff_hot, leakage of the open fingers and
+switches at 85 C, and the gain in supply rejection (about 4 dB from gm1). Not checked by the
+reviewer: CI time, the redrawn OTA's parasitics, the model and noise.

@@ -23,7 +23,7 @@ Facts about the tools met while building the first cut, beyond those the team al
 - Two ``signoff sim`` runs of the same configuration and bench at the same time share one run
   folder under ``build/signoff`` and spoil each other. Parallel hand runs use copies of the
   configuration under other names.
-- Magic extracts the pass array as one device per finger (128 fingers), which makes a whole-regulator
+- Magic extracts the pass array as one device per finger (128 fingers), which made a whole-regulator
   transient about four times slower than on the schematic (``load_step`` at tt took 55 s against
   12 s).
 - ngspice's ``optran`` command in a control block sets, for the next ``op``, whether Newton's first
@@ -37,3 +37,19 @@ Facts about the tools met while building the first cut, beyond those the team al
   ``as_printed`` list confirms that the figure is printed in the row's unit.
 - While any cell of a configuration runs from its schematic, signoff labels every row "on the
   schematic", even where the drawn cells are simulated from their extracted netlists.
+- A cell's ``extracted`` key in the main configuration takes a netlist of our own in place of
+  Magic's; signoff matches it against the schematic before it simulates it (a fixed-tail width
+  changed in the netlist alone was refused). ``tools/merge_fingers.py`` writes Magic's extraction
+  with parallel fingers as one multi-finger device, which took the load step at tt from 61 s to
+  24 s. The kit's MOSFET mismatch scales as 1/sqrt(l*w) with w the total width, so a merged device
+  draws the same spread as its fingers.
+- ``signoff sim --samples`` takes 0 or 2 and more. Sample N of a run without ``--seed`` uses seed N,
+  and with ``--seed S`` the seeds run from S*10000 + 1, so one sample of a CI row is repeated with
+  ``--samples N`` and read from the run folder of sample N.
+- ngspice draws the mismatch of each device in netlist order, so adding devices to one cell gives
+  the cells netlisted after it other draws under the same seed.
+- The res_xhigh_po overflow also stops transients from zero in some mismatch samples;
+  ``option rshunt=1e12`` in the deck takes them through.
+- ``.noise`` with KLU is refused, and a ``save`` list without the noise vectors makes it stop with
+  a misleading convergence message. The res_xhigh_po body is a B source, which makes no noise, so
+  the divider's thermal noise is added back by the noise bench.

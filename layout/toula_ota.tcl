@@ -3,7 +3,7 @@
 # Floorplan, bottom to top (um, cell origin at the lower left):
 #
 #   y 0.3, 6.6   VSS rails on p-taps, joined by tap columns at both ends
-#   y 1.25       nfet row 4/2, 60 fingers:  D M11 M5 x 6 D  M6/M7 x 48  D M10 D
+#   y 1.25       nfet row 4/2, 60 fingers:  D M11 M5 x 4 D D D  D D M6/M7 x 44 D D  D M10 D
 #   y 7.4-12.4   input pair ABBA (lvt 5/4) | clamp M8 x 16 with dummies (4/4) | D M9 D
 #   y 12.6-14.5  gate channel: INP and INN, the clamp bus, the pbias gate bus
 #   y 14.7-19.7  input pair BAAB          | n-well: D M12 M13 D (lvt 2/4)
@@ -189,18 +189,23 @@ proc strip_to_pads {name j} {
     rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
-# the dummy finger k: gate pad and both strips on one net, joined next to the pad only, since
-# metal1 over 3 um wide needs wider spacing
-proc tie {name k} {
+# dummies k1 to k2 side by side: gate pads and strips on one net, joined next to the pads only,
+# since metal1 over 3 um wide needs wider spacing, and as one bar so that no gap opens between
+# neighbouring pads
+proc tie_span {name k1 k2} {
     global ROW
     lassign $ROW($name,pad) y1 y2
-    set x1 [expr {[channel_x $name $k] - 0.1}]
-    set x2 [expr {[channel_x $name $k] + $ROW($name,l) + 0.1}]
+    set x1 [expr {[channel_x $name $k1] - 0.1}]
+    set x2 [expr {[channel_x $name $k2] + $ROW($name,l) + 0.1}]
     if {$ROW($name,side) eq "top"} {
         rect metal1 $x1 [expr {$ROW($name,y1) - 0.3}] $x2 $y2
     } else {
         rect metal1 $x1 $y1 $x2 [expr {$ROW($name,y0) + 0.3}]
     }
+}
+
+proc tie {name k} {
+    tie_span $name $k $k
 }
 
 # ---------------------------------------------------------------------------------------
@@ -231,24 +236,28 @@ rect nwell 0.0 21.0 $XW [expr {$YMIRROR_RAIL + 0.6}]
 rail nsd nsc 0.6 [expr {$XW - 0.6}] $YMIRROR_RAIL
 
 # ---------------------------------------------------------------------------------------
-# tail row: D M11 M5 x 6 D, then M6 and M7 as A B A over each group of three drain strips
-# (16 A, 8 B), then D M10 D. Gates of the 48 are on SENSE, and so are the B drains, which
-# rise into that bus. Strips: 0 pbias', 1 pbias, then VSS and tail in turn up to 8 VSS,
-# 9 VSS, then VSS and drains in turn up to 57, 58 VSS, 59 stack, 60 stack'.
+# tail row: D M11 M5 x 4 D D D, then M6 and M7 as A B A over each group of three drain strips,
+# less the A strip at each end (14 A, 8 B), then D M10 D. The two fingers at each end of the
+# M6/M7 array are dummies on VSS. Gates of the 44 are on SENSE, and so are the B drains, which
+# rise into that bus. Strips: 0 pbias', 1 pbias, then VSS and tail in turn up to 6 VSS,
+# 7 to 9 VSS, then VSS and drains in turn up to 57 (the end drains 10 and 56 on VSS), 58 VSS,
+# 59 stack, 60 stack'.
 tie tail 0
-bus tail 1 7
-tie tail 8
-bus tail 9 56
-tie tail 57
+bus tail 1 5
+tie_span tail 6 10
+tie_span tail 55 57
+bus tail 11 54
 bus tail 58 59
 
 set YTAIL 3.0
-set TAIL_STRIPS {3 5 7}
-foreach j {2 4 6 8 58} { strip_to tail $j $YRAIL0 }
+set TAIL_STRIPS {3 5}
+foreach j {2 4 6 7 8 58} { strip_to tail $j $YRAIL0 }
 for {set k 0} {$k < 24} {incr k} {
     set j [expr {10 + 2 * $k}]
     strip_to tail [expr {$j - 1}] $YRAIL0
-    if {$k % 3 == 1} {
+    if {$k == 0 || $k == 23} {
+        strip_to tail $j $YRAIL0
+    } elseif {$k % 3 == 1} {
         strip_to_pads tail $j
     } else {
         lappend TAIL_STRIPS $j
@@ -438,15 +447,15 @@ netlabel INP metal2 1.2 [expr {$YINP - 0.16}] 2.2 [expr {$YINP + 0.16}]
 netlabel INN metal2 1.2 [expr {$YINN - 0.16}] 2.2 [expr {$YINN + 0.16}]
 netlabel GATE metal2 [expr {[strip_x mirror 3] + 0.5}] [expr {$YMIRROR_GATE - 0.16}] \
     [expr {[strip_x mirror 3] + 1.5}] [expr {$YMIRROR_GATE + 0.16}]
-barlabel SENSE tail 10
-netlabel tail metal2 [expr {[strip_x tail 3] + 0.5}] [expr {$YTAIL - 0.16}] \
+barlabel SENSE tail 12
+netlabel TAIL metal2 [expr {[strip_x tail 3] + 0.5}] [expr {$YTAIL - 0.16}] \
     [expr {[strip_x tail 3] + 1.5}] [expr {$YTAIL + 0.16}]
 barlabel mirror mirror 2
 barlabel clamp clamp 8
 barlabel stack tail 58
 barlabel pbias pbias 1
 set n 1
-foreach port {VIN VSS VBN ISENSE INP INN GATE SENSE} {
+foreach port {VIN VSS VBN ISENSE INP INN GATE SENSE TAIL} {
     select clear
     findlabel $port
     port make $n

@@ -3,8 +3,8 @@
 
 .subckt toula_core VIN VREF VOUT VSS FB INP TRIM0 TRIM1 TRIM2
 xbias   VIN VSS VBN toula_bias
-xota    VIN VSS VBN ISENSE INP VREF GATE SENSE toula_ota
-xboost  VIN VSS VBN SENSE INP VREF GATE toula_boost
+xota    VIN VSS VBN ISENSE INP VREF GATE SENSE OTA_TAIL toula_ota
+xboost  VIN VSS VBN SENSE INP VREF GATE OTA_TAIL toula_boost
 xpass   VIN GATE VOUT ISENSE toula_pass
 xmiller GATE VOUT toula_miller
 xdiv    VOUT FB VSS TRIM0 TRIM1 TRIM2 toula_divider

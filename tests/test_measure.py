@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from toula.measure import MeasureError, crossover, middlebrook, overshoot, phase_margin, ripple, settling, undershoot
+from toula.measure import (MeasureError, crossover, integrated_noise, middlebrook, overshoot, phase_margin, ripple, settling,
+                           undershoot)
 
 FREQUENCY = np.logspace(0, 9, 2000)
 
@@ -231,3 +232,62 @@ def test_ripple_on_an_uneven_grid_fails():
     time = time * (1 + 0.1 * (time / time[-1]) ** 2)
     with pytest.raises(MeasureError, match="uniform"):
         ripple(time, vout, 10e-6, 190e-6, 2e-6)
+
+
+# integrated output noise
+
+NOISE_FREQUENCY = np.logspace(1, 5, 81)
+
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    density = np.full_like(NOISE_FREQUENCY, 100e-9)
+    expected = 100e-9 * np.sqrt(100e3 - 10)
+    assert integrated_noise(NOISE_FREQUENCY, density, 10, 100e3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_noise_integrates_to_the_log_of_the_band():
+    density = 1e-6 / np.sqrt(NOISE_FREQUENCY)
+    expected = 1e-6 * np.sqrt(np.log(100e3 / 10))
+    assert integrated_noise(NOISE_FREQUENCY, density, 10, 100e3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_band_edges_between_points():
+    density = np.full_like(NOISE_FREQUENCY, 100e-9)
+    expected = 100e-9 * np.sqrt(4567 - 123)
+    assert integrated_noise(NOISE_FREQUENCY, density, 123, 4567) == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_corner_on_white_noise():
+    frequency = np.logspace(1, 5, 401)
+    density = 50e-9 * np.sqrt(1 + 1e3 / frequency)
+    expected = 50e-9 * np.sqrt(100e3 - 10 + 1e3 * np.log(100e3 / 10))
+    assert integrated_noise(frequency, density, 10, 100e3) == pytest.approx(expected, rel=1e-3)
+
+
+def garble(kind):
+    frequency = NOISE_FREQUENCY.copy()
+    density = np.full_like(frequency, 100e-9)
+    if kind == "nan":
+        density[10] = np.nan
+    elif kind == "negative":
+        density[10] = -density[10]
+    elif kind == "unsorted":
+        frequency[[10, 11]] = frequency[[11, 10]]
+    elif kind == "short":
+        density = density[:-1]
+    elif kind == "empty":
+        frequency, density = frequency[:0], density[:0]
+    return frequency, density
+
+
+@pytest.mark.parametrize("kind", ["nan", "negative", "unsorted", "short", "empty"])
+def test_garbled_noise_spectrum_fails(kind):
+    frequency, density = garble(kind)
+    with pytest.raises(MeasureError):
+        integrated_noise(frequency, density, 10, 100e3)
+
+
+@pytest.mark.parametrize("start, stop", [(1, 100e3), (10, 1e6), (1e3, 1e3)])
+def test_noise_band_outside_the_spectrum_fails(start, stop):
+    with pytest.raises(MeasureError):
+        integrated_noise(NOISE_FREQUENCY, np.full_like(NOISE_FREQUENCY, 100e-9), start, stop)

@@ -84,7 +84,7 @@ def test_main_prints_figures_and_fails_without_data(tmp_path, monkeypatch, capsy
 def test_main_needs_its_folder_and_a_known_bench(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "stability"]) == 2
-    assert post.main(["post", "noise"]) == 2
+    assert post.main(["post", "hum"]) == 2
 
 
 @pytest.mark.parametrize("case", ["loop_garbled.txt", "loop_wrong_names.txt"])
@@ -111,6 +111,27 @@ def test_flat_supply_trace_gives_no_undershoot(tmp_path):
                 {"x": time, "vout": np.full_like(time, 1.8), "edge": np.full_like(time, 5e-6)})
     with pytest.raises(MeasureError, match="not regulating"):
         post.load_step(tmp_path)
+
+
+# output noise
+
+def test_noise_post_integrates_both_spectra(tmp_path):
+    frequency = np.logspace(1, 5, 81)
+    write_table(tmp_path / "noise.txt", "frequency", {
+        "x": frequency, "density": np.full_like(frequency, 100e-9), "quiet_divider": 1e-6 / np.sqrt(frequency)})
+    figures = post.noise(tmp_path)
+    assert figures["noise_uv"] == pytest.approx(0.1 * np.sqrt(100e3 - 10), rel=1e-6)
+    assert figures["noise_quiet_divider_uv"] == pytest.approx(np.sqrt(np.log(1e4)), rel=1e-6)
+
+
+def test_noise_post_fails_without_its_table_or_with_a_short_band(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.noise(tmp_path)
+    frequency = np.logspace(2, 4, 41)
+    write_table(tmp_path / "noise.txt", "frequency", {
+        "x": frequency, "density": np.full_like(frequency, 1e-7), "quiet_divider": np.full_like(frequency, 1e-7)})
+    with pytest.raises(MeasureError, match="outside"):
+        post.noise(tmp_path)
 
 
 # trim code changes

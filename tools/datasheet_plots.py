@@ -38,6 +38,9 @@ RUNS = {
     "load_step": None,
     "supply_rejection": None,
     "power_up": ["10u", "2m"],
+    "noise": ["10u", "2m"],
+    "vout_temperature": ["10u", "2m"],
+    "line_regulation": ["10u", "2m"],
 }
 
 NUMBER = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?"
@@ -127,6 +130,13 @@ def window_mean(time, value, start, stop):
     return float(np.mean(value[inside]))
 
 
+def value_at(scale, value, at):
+    match = np.flatnonzero(np.isclose(scale, at, rtol=0, atol=1e-6))
+    if match.size != 1:
+        raise PlotError(f"the table has no single row at {at:g}")
+    return float(value[match[0]])
+
+
 def log_interpolate(frequency, value, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise PlotError(f"{at:g} Hz lies outside the sweep")
@@ -138,6 +148,17 @@ def log_interpolate(frequency, value, at):
 def new_figure(rows=1, columns=1, **options):
     figure, axes = plt.subplots(rows, columns, figsize=SIZE_INCHES, dpi=DPI, **options)
     return figure, axes
+
+
+def finish(figure, axes, xlabel, ylabel, title, name):
+    """Labels, grid and legend of a single-axes curve, then the file."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    save(figure, name)
 
 
 def save(figure, name):
@@ -294,24 +315,97 @@ def power_up(folders):
     return lines
 
 
+def noise(folders):
+    figure, axes = new_figure()
+    lines = []
+    for amps, folder in folders.items():
+        data = table(folder, "noise.txt", post.NOISE_NAMES)
+        frequency, density, quiet = data["x"], data["density"], data["quiet_divider"]
+        try:
+            figures = post.noise(folder)
+        except MeasureError as error:
+            raise PlotError(f"{folder.relative_to(ROOT)}: {error}") from None
+        total, quiet_total = figures["noise_uv"], figures["noise_quiet_divider_uv"]
+        spot = {at: log_interpolate(frequency, density, at) for at in (1e3, 10e3)}
+
+        curve, = axes.loglog(frequency, density * 1e9, label=f"{load_text(amps)}, {total:.1f} µV rms")
+        axes.loglog(frequency, quiet * 1e9, "--", color=curve.get_color(), linewidth=0.8,
+                    label=f"{load_text(amps)}, divider bodies quiet, {quiet_total:.1f} µV rms")
+        axes.plot(list(spot), [value * 1e9 for value in spot.values()], "o", color=curve.get_color(), markersize=4)
+        lines.append(f"{load_text(amps)}: {total:.2f} uV rms from 10 Hz to 100 kHz "
+                     f"({quiet_total:.2f} uV with the divider bodies quiet), "
+                     f"{spot[1e3] * 1e9:.1f} nV/rtHz at 1 kHz, {spot[10e3] * 1e9:.1f} nV/rtHz at 10 kHz")
+
+    axes.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
+    axes.set_xlabel("frequency")
+    axes.set_ylabel("VOUT noise density (nV/√Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"Output noise, divider thermal noise added back\nbench noise, {CORNER_TEXT}", fontsize=10)
+    figure.tight_layout()
+    save(figure, "noise.png")
+    return lines
+
+
+def vout_temperature(folders):
+    figure, axes = new_figure()
+    lines = []
+    for amps, folder in folders.items():
+        data = table(folder, "vout_temperature.txt", ("vout_level",))
+        temperature, vout = data["x"], data["vout_level"]
+        ends = {at: value_at(temperature, vout, at) for at in (-20, 27, 85)}
+        span = float(np.ptp(vout))
+        axes.plot(temperature, vout * 1e3, "o-", markersize=3, label=f"{load_text(amps)}, span {span * 1e3:.2f} mV")
+        lines.append(f"{load_text(amps)}: VOUT {ends[-20]:.5f} V at -20 C, {ends[27]:.5f} V at 27 C, "
+                     f"{ends[85]:.5f} V at 85 C, span {span * 1e3:.3f} mV")
+
+    finish(figure, axes, "temperature (°C)", "VOUT (mV)",
+           "VOUT against temperature, VREF held at 0.6 V\nbench vout_temperature, tt, 1.8 V", "vout_temperature.png")
+    return lines
+
+
+def line_regulation(folders):
+    figure, axes = new_figure()
+    lines = []
+    for amps, folder in folders.items():
+        data = table(folder, "line_regulation.txt", ("vout",))
+        vin, vout = data["x"], data["vout"]
+        if np.any(np.diff(vin) <= 0):
+            raise PlotError(f"{folder.relative_to(ROOT)}: VIN does not rise from plateau to plateau")
+        change = float(vout[-1] - vout[0])
+        axes.plot(vin, vout * 1e3, "o-", markersize=3, label=f"{load_text(amps)}, {change * 1e3:+.2f} mV")
+        lines.append(f"{load_text(amps)}: VOUT {vout[0]:.5f} V at VIN {vin[0]:.3f} V, {vout[-1]:.5f} V at "
+                     f"{vin[-1]:.3f} V, {change * 1e3:+.3f} mV")
+
+    finish(figure, axes, "VIN at the pin (V)", "VOUT (mV)",
+           "Line regulation, settled supply plateaus\nbench line_regulation, tt, 27 °C", "line_regulation.png")
+    return lines
+
+
 PLOTS = {
     "regulation": regulation,
     "stability": stability,
     "load_step": load_step,
     "supply_rejection": supply_rejection,
     "power_up": power_up,
+    "noise": noise,
+    "vout_temperature": vout_temperature,
+    "line_regulation": line_regulation,
 }
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--from-runs", action="store_true", help="plot the runs already in build/signoff")
+    parser.add_argument("--only", nargs="+", choices=list(RUNS), metavar="BENCH", help="these benches alone")
     arguments = parser.parse_args()
+    benches = arguments.only or list(RUNS)
 
     OUT.mkdir(parents=True, exist_ok=True)
     summary = []
     try:
-        for bench, loads in RUNS.items():
+        for bench in benches:
+            loads = RUNS[bench]
             if not arguments.from_runs:
                 run_bench(bench, loads)
             lines = PLOTS[bench](run_folders(bench, loads))

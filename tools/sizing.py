@@ -23,20 +23,31 @@ PLAN = {
     **{("toula_bias", name): 250e-9 for name in ("XM3", "XM4", "XM5")},
     **{("toula_bias", f"XM6{unit}"): 50e-9 for unit in "ABCDE"},
     **{("toula_bias", name): 0.0 for name in ("XM7", "XM8", "XM9")},
-    # OTA: tail of 0.33 uA fixed plus 1.85 uA copied 2:1 from the replica's clamped 1.0 uA
-    **{("toula_ota", name): 1.09e-6 for name in ("XM1", "XM2", "XM3", "XM4")},
-    ("toula_ota", "XM5"): 0.33e-6,
-    ("toula_ota", "XM6"): 1.85e-6,
+    # OTA: tail of 0.22 uA fixed plus 1.62 uA copied 7:4 from the replica's clamped 1.0 uA
+    **{("toula_ota", name): 0.92e-6 for name in ("XM1", "XM2", "XM3", "XM4")},
+    ("toula_ota", "XM5"): 0.22e-6,
+    ("toula_ota", "XM6"): 1.62e-6,
     ("toula_ota", "XM7"): 1.0e-6,
     ("toula_ota", "XM8"): 1.0e-6,
     **{("toula_ota", name): 0.06e-6 for name in ("XM9", "XM10", "XM11", "XM12", "XM13")},
-    # dip comparator at rest: 1.83 uA tail, the FB side carries the mirror's share plus the bleed
-    ("toula_boost", "XMT"): 1.83e-6,
-    **{("toula_boost", f"XMA{unit}"): 0.93e-6 / 3 for unit in range(1, 4)},
-    **{("toula_boost", f"XMB{unit}"): 0.90e-6 / 2 for unit in range(1, 3)},
-    **{("toula_boost", name): 0.90e-6 for name in ("XMP1", "XMP2")},
+    # dip comparator at rest: 1.98 uA tail in three groups, the FB side carries the mirror's
+    # share plus the bleed; below the detector's load the switches into the comparator are on
+    ("toula_boost", "XMTF"): 0.12e-6,
+    ("toula_boost", "XMTS"): 1.75e-6,
+    ("toula_boost", "XMTD"): 0.12e-6,
+    **{("toula_boost", name): SWITCH for name in ("XMSC", "XMSD", "XMPS")},
+    ("toula_boost", "XMSO"): 0.0,
+    **{("toula_boost", f"XMA{unit}"): 1.0e-6 / 3 for unit in range(1, 4)},
+    **{("toula_boost", f"XMB{unit}"): 0.98e-6 / 2 for unit in range(1, 3)},
+    **{("toula_boost", name): 0.98e-6 for name in ("XMP1", "XMP2")},
     ("toula_boost", "XMBL"): 26e-9,
     **{("toula_boost", name): 0.0 for name in ("XMZ", "XMPD", "XMLIM")},
+    # load detector at 10 uA: the replica carries a few nA, the inverter's sink its 5 nA
+    ("toula_boost", "XMRD"): 2e-9,
+    ("toula_boost", "XMRS"): SWITCH,
+    ("toula_boost", "XMIP"): SWITCH,
+    ("toula_boost", "XMIN"): 5e-9,
+    ("toula_boost", "XMCD"): 0.0,
     # pass: 11 uA (load and divider) over seven units; the replica unit runs at a higher VSD
     **{("toula_pass", f"XM{unit}"): 11e-6 / 7 for unit in range(1, 8)},
     ("toula_pass", "XM8"): 1.0e-6,

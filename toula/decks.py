@@ -83,7 +83,7 @@ vreplica replica isense 0
 vinp inp 0 dc 0.7 ac 0
 vinn inn 0 0.5
 vhold vin out dc {vsg_light} ac 1
-xota vin 0 vbn isense inp inn out sense toula_ota
+xota vin 0 vbn isense inp inn out sense ota_tail toula_ota
 
 .control
 save i(vout_hold) i(vreplica) i(vhold) i(vinp) v(vbn)
@@ -137,16 +137,16 @@ vout_hold vout 0 1.2
 xpass vin gate vout isense toula_pass
 vref vref 0 0.6
 vhold vin out dc {vsg_light}
-xota vin 0 vbn isense vref vref out sense toula_ota
+xota vin 0 vbn isense vref vref out sense ota_tail toula_ota
 
 vfb fb 0 dc 0.6 ac 1 pwl(0 0.6 2u 0.6 2.005u {fb_step} 20u {fb_step})
 vpull vin pull dc {vsg_light}
-xboost vin 0 vbn sense fb vref pull toula_boost
+xboost vin 0 vbn sense fb vref pull ota_tail toula_boost
 
 * a second comparator for the larger step; it rests at VREF during the sweep
 vfb_large fb_large 0 dc 0.6 pwl(0 0.6 2u 0.6 2.005u {fb_large_step} 20u {fb_large_step})
 vpull_large vin pull_large dc {vsg_light}
-xboost_large vin 0 vbn sense fb_large vref pull_large toula_boost
+xboost_large vin 0 vbn sense fb_large vref pull_large ota_tail toula_boost
 
 .control
 save i(vpull) i(vpull_large) i(vfb) v(vbn)

@@ -1,4 +1,4 @@
-"""Phase margin, undershoot and settling from simulated waveforms."""
+"""Phase margin, undershoot, settling and noise from simulated waveforms and spectra."""
 
 import numpy as np
 
@@ -147,19 +147,25 @@ def middlebrook(v_forward, v_return, i_forward, i_return):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def _spectrum(frequency, values, name, spectrum, dtype, shortest):
+    """Frequency and values of a swept spectrum as arrays, refused when unusable."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=dtype)
+    if frequency.ndim != 1 or values.shape != frequency.shape or len(frequency) < shortest:
+        raise MeasureError(f"frequency and {name} differ in shape or are too short")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the {spectrum} holds NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not rise strictly from above zero")
+    return frequency, values
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at each unity crossing of |T|; the worst is returned.
 
     T is the return ratio, positive and real at low frequency for negative feedback.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.ndim != 1 or loop_gain.shape != frequency.shape or len(frequency) < 3:
-        raise MeasureError("frequency and loop gain differ in shape or are too short")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
-        raise MeasureError("the loop gain holds NaN or infinity")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("frequency does not rise strictly from above zero")
+    frequency, loop_gain = _spectrum(frequency, loop_gain, "loop gain", "loop gain", complex, 3)
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 1:
@@ -187,3 +193,34 @@ def crossover(frequency, loop_gain):
     index = crossings[0]
     share = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
     return float(10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])))
+
+
+def integrated_noise(frequency, density, start, stop):
+    """RMS of a noise density (per root hertz) from start to stop.
+
+    Between points the power density follows a power law, as ngspice assumes for onoise_total,
+    so a 1/f or white spectrum integrates exactly on any grid.
+    """
+    frequency, density = _spectrum(frequency, density, "density", "noise spectrum", float, 2)
+    if np.any(density <= 0):
+        raise MeasureError("the noise density is zero or negative somewhere")
+    if not frequency[0] <= start < stop <= frequency[-1]:
+        raise MeasureError(f"band {start:g} to {stop:g} Hz lies outside the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+
+    # band edges on the power law of their segments
+    log_frequency = np.log(frequency)
+    log_power = np.log(density ** 2)
+    edges = np.log([start, stop])
+    inside = (log_frequency > edges[0]) & (log_frequency < edges[1])
+    log_f = np.concatenate([[edges[0]], log_frequency[inside], [edges[1]]])
+    log_p = np.interp(log_f, log_frequency, log_power)
+
+    # each segment's power, with 1/f segments apart
+    low = np.exp(log_f[:-1])
+    ratio = np.exp(np.diff(log_f))
+    power_low = np.exp(log_p[:-1])
+    exponent = np.diff(log_p) / np.diff(log_f) + 1
+    power = power_low * low * np.log(ratio)
+    other = np.abs(exponent) > 1e-9
+    power[other] = power_low[other] * low[other] * (ratio[other] ** exponent[other] - 1) / exponent[other]
+    return float(np.sqrt(power.sum()))

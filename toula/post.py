@@ -1,4 +1,4 @@
-"""Figures that the benches leave to Python: phase margin, undershoot, settling and trim code changes.
+"""Figures that the benches leave to Python: phase margin, undershoot, settling, trim code changes and noise.
 
 Run from a bench as `python3 -m toula.post BENCH`; it reads the tables in $SIGNOFF_DIR.
 """
@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, check_regulated, crossover, middlebrook, overshoot, phase_margin, plateau, ripple,
-                      settling, undershoot)
+from .measure import (MeasureError, check_regulated, crossover, integrated_noise, middlebrook, overshoot, phase_margin,
+                      plateau, ripple, settling, undershoot)
 from .waves import read_wrdata
 
 LOOP_NAMES = ("vf_re", "vf_im", "vr_re", "vr_im", "if_re", "if_im", "ir_re", "ir_im")
@@ -38,6 +38,10 @@ FINE_BAND_V = 1e-3
 SINGLE_STEPS = ((4, 5), (5, 6), (6, 7), (7, 6), (6, 5), (5, 4), (4, 3), (3, 2), (2, 1), (1, 0))
 JUMP = (0, 7)
 CODES = range(8)
+
+# output noise band, as in bench/noise.sp
+NOISE_NAMES = ("density", "quiet_divider")
+NOISE_BAND = (10.0, 100e3)
 
 
 def stability(folder, table="stability.txt"):
@@ -168,8 +172,15 @@ def trim_sweep(folder):
     return figures
 
 
+def noise(folder):
+    data = read_wrdata(folder / "noise.txt", NOISE_NAMES)
+    total = integrated_noise(data["x"], data["density"], *NOISE_BAND)
+    quiet = integrated_noise(data["x"], data["quiet_divider"], *NOISE_BAND)
+    return {"noise_uv": total * 1e6, "noise_quiet_divider_uv": quiet * 1e6}
+
+
 BENCHES = {"stability": stability, "load_step": load_step, "boost_band": boost_band, "boost_loop": boost_loop,
-           "trim_change": trim_change, "trim_sweep": trim_sweep}
+           "trim_change": trim_change, "trim_sweep": trim_sweep, "noise": noise}
 
 
 def main(argv):

@@ -28,6 +28,9 @@ iload vout 0 pwl(0 0 15u 0 20u {trim_load})
 
 .control
 save v(vout) v(xdut.xcore.vbn)
+* The res_xhigh_po body's resistance turns negative far outside its range, and a wild Newton step
+* at power-up can overflow its expression; 1 TOhm from each node to ground keeps the matrix regular.
+option rshunt=1e12
 """
 
 # at the tester: code 4, trim load

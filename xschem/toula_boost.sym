@@ -34,3 +34,6 @@ T {INN} -65 -16 0 0 0.15 0.15 {}
 B 5 87.5 -22.5 92.5 -17.5 {name=GATE dir=inout}
 L 4 90 -20 70 -20 {}
 T {GATE} 65 -26 0 1 0.15 0.15 {}
+B 5 87.5 37.5 92.5 42.5 {name=OTA_TAIL dir=inout}
+L 4 90 40 70 40 {}
+T {OTA_TAIL} 65 34 0 1 0.15 0.15 {}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -300 -200 0 0 {name=p5 lab=INP}
 C {devices/iopin.sym} -300 -160 0 0 {name=p6 lab=INN}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=GATE}
 C {devices/iopin.sym} -300 -80 0 0 {name=p8 lab=SENSE}
+C {devices/iopin.sym} -300 -40 0 0 {name=p9 lab=TAIL}
 T {mirror load} -40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3
 L=4
@@ -69,8 +70,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1g lab=INP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1d lab=mirror}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l1b lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1s lab=tail}
-T {gm/ID 23 at 1 uA, L 4u for gm*r_o 190} -40 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1s lab=TAIL}
+T {gm/ID 23 at 0.9 uA, L 4u for gm*r_o 190} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2
 L=4
 W=20
@@ -88,12 +89,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 0 0 0 {name=l2g lab=INN}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l2d lab=GATE}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l2b lab=VSS}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l2s lab=tail}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l2s lab=TAIL}
 T {matches M1, lvt for 0.15 V tail headroom} 360 60 0 0 0.2 0.2 {}
 T {tail} -40 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
 L=2
-W=24
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,14 +107,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 300 0 0 {name=l5g lab=VBN}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l5d lab=tail}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l5d lab=TAIL}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l5b lab=VSS}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l5s lab=VSS}
-T {fixed 0.3 uA, 1.2 x the VBN diode: replica share of the tail at most 0.85} -40 360 0 0 0.2 0.2 {}
+T {fixed 0.22 uA: a slow loop at no load, which leaves room for 50 pF more at VOUT} -40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6
 L=2
-W=128
-nf=32
+W=112
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,10 +126,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6g lab=SENSE}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l6d lab=tail}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l6d lab=TAIL}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l6b lab=VSS}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l6s lab=VSS}
-T {2:1 ISENSE copy, 1.85 uA at tt once the clamp holds} 360 360 0 0 0.2 0.2 {}
+T {7:4 ISENSE copy, 1.6 uA at tt once the clamp holds; the steered part comes in on TAIL} 360 360 0 0 0.2 0.2 {}
 T {ISENSE clamp} 760 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M8
 L=4

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -70 -80 70 -80 {}
-L 4 -70 80 70 80 {}
-L 4 -70 -80 -70 80 {}
-L 4 70 -80 70 80 {}
+L 4 -70 100 70 100 {}
+L 4 -70 -80 -70 100 {}
+L 4 70 -80 70 100 {}
 T {@symname} -45 -100 0 0 0.2 0.2 {}
-T {@name} -45 85 0 0 0.2 0.2 {}
+T {@name} -45 105 0 0 0.2 0.2 {}
 B 5 -92.5 -62.5 -87.5 -57.5 {name=VIN dir=inout}
 L 4 -90 -60 -70 -60 {}
 T {VIN} -65 -66 0 0 0.15 0.15 {}
@@ -37,3 +37,6 @@ T {GATE} 65 -26 0 1 0.15 0.15 {}
 B 5 87.5 57.5 92.5 62.5 {name=SENSE dir=inout}
 L 4 90 60 70 60 {}
 T {SENSE} 65 54 0 1 0.15 0.15 {}
+B 5 87.5 77.5 92.5 82.5 {name=TAIL dir=inout}
+L 4 90 80 70 80 {}
+T {TAIL} 65 74 0 1 0.15 0.15 {}

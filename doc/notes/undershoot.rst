@@ -61,3 +61,34 @@ were made. Undershoot is given as tt / ss_cold / ss_hot / ff_hot.
 The row is met at every corner. The 70 mV aim is missed at ss_hot, where the limiter's VBN copy is
 weakest and the threshold, which grows with temperature, is largest. Once the comparator has
 tripped, ss_hot is bound by the reaction time (about 60 ns) and by the pull-down current.
+
+Undershoot with mismatch at ss_hot
+----------------------------------
+
+Row ``undershoot_mismatch`` holds the 10 uA to 2 mA step to 100 mV over 30 fixed-seed samples at
+ss_hot. The design before the steering read 90.7 to 100.2 mV over its 30 samples
+(``runs/load_step_mismatch.md``), and a second set of 30 seeds (``--seed 1``, run on 2026-12-26)
+read up to 101.2 mV on it too, with a sigma of 3.7 mV, so the first set had been kind to it. The
+runs below are ``signoff sim signoff/toula.toml load_step --corner ss_hot --samples 30`` on the
+extracted core, made on 2026-12-26.
+
+1. The design with the tail steering and the OTA's fixed tail at four fingers: 87.4 to 108.1 mV,
+   sigma 4.4 mV, with samples 13 and 12 at 108.1 and 100.5 mV (the corner itself 94.1 mV). The
+   second seed set read up to 104.7 mV. In sample 13 HEAVY rises 1.3 us after the dip's bottom, so
+   the steering does not take part; switches ten times wider in the comparator's tail and in the
+   pull-down's source, the OTA's copy of SENSE back at 32 fingers and its fixed tail back at six
+   fingers each left sample 13 within 0.7 mV of 108 mV.
+2. Pair units of 8/2 um in place of 4/2 um, for half the offset variance: 88.6 to 108.8 mV, and the
+   corner itself rose to 95.5 mV, since the larger gates load FB against Cff.
+3. A 4:3 pair in place of 3:2, a smaller threshold: 88.5 mV at the corner and at most 97.1 mV over
+   29 samples (one stopped on the divider's overflow in the transient), but the comparator then
+   trips only 4.9 mV below VREF at ff_hot against the 5 mV row and rests at 28.7 nA there, so it
+   was not kept.
+
+4. A 7:5 pair, between the two: the corner dipped 93.9 mV and the samples 87.0 to 106.3 mV, one
+   over 100 mV, while the comparator's trip fell to 6.1 mV at ff_hot and 8.3 mV at tt
+   (``boost_trip``), close to its 5 mV row. It was not kept.
+
+The row stays in ``signoff/pending`` with its best figure, 108.1 mV on the design as built. A
+smaller threshold trades the tail of the mismatch spread against the trip and rest rows at
+ff_hot, and none of the ratios tried takes every sample under 100 mV with those rows kept.

@@ -20,6 +20,12 @@ would have to fall about 90 mV while the OTA has only a few microamps to move it
 Its tail is a copy of the replica current, so it is fast whenever there is load, and a 26 nA bleed
 holds it off at rest. Cff across the upper divider string speeds the loop's answer to the dip.
 
+At a steady heavy load the comparator's tail buys nothing, while the OTA's tail sets the crossover
+and with it the supply rejection. A small pfet replica in the L = 0.5 µm bin, against a 45 nA sink,
+detects loads above a few hundred microamps (HEAVY), and 30 of the comparator's 34 tail fingers
+then feed the OTA's tail, 2 are shed, and the pull-down's source opens. HEAVY is slowed by 0.2 pF,
+so it moves microseconds after the dip of a step from light load has passed its bottom.
+
 A 3-bit output trim, set once at production test, takes out the spread that the reference, the
 divider and the loop's offset leave. TRIM2 to TRIM0, static levels from a register in the always-on
 domain, drive the gates of three nfets that short segments of one, two and four res_xhigh_po units
@@ -50,73 +56,78 @@ VSS, TRIM0, TRIM1 and TRIM2.
 The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone on 2026-12-25, with the output trim at code 4, in the last such run (commit c2b81e7). It
-took 17.5 minutes on 8 cores, and the whole of CI 19 minutes. An earlier CI run that day, before
-the trim_steps plateaus were lengthened, gave every figure but the trim steps' within 0.001 %.
+clone on 2026-12-26, with the output trim at code 4 (commit c079376). The whole of CI took
+10.7 minutes on 8 cores, `signoff/toula.toml` 9.1 of them, and 38 minutes on 2 cores (the same
+CI under `taskset -c 0,1`, on another clean clone of the same commit).
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
-their extracted layouts; the dip comparator, the divider with its trim and Cff, and the output
-capacitor run from their schematics, and the routes between cells carry estimated loads. The
-locked corners are tt (27 °C, 1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot
-(85 °C, 1.98 V), the slow corners with high R and C and ff_hot with low. Our own configuration adds
-ss_hot_low_rc (ss, 85 °C, 1.62 V, low R and C), where the regulator's rows run as well. Mismatch
-rows use 30 fixed-seed samples at each corner named.
+their extracted layouts, the first three with their parallel fingers merged (Layout, below); the
+dip comparator, the divider with its trim and Cff, and the output capacitor run from their
+schematics, and the routes between cells carry estimated loads. The locked corners are tt (27 °C,
+1.8 V), ss_cold (-20 °C, 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), the slow
+corners with high R and C and ff_hot with low. Our own configuration adds ss_hot_low_rc (ss,
+85 °C, 1.62 V, low R and C), where the regulator's rows run as well. Mismatch rows use 30
+fixed-seed samples at each corner named.
 
 | Row | Limit | tt | Worst | Bench | Status |
 |---|---|---|---|---|---|
-| regulates_typical | ≤ 45 mV | 3.29 mV | | function | met |
-| regulates | ≤ 45 mV | 3.29 mV | 5.22 mV, ss_hot_low_rc | function | met |
-| output_low | ≥ 1.155 V | 1.1954 V | 1.1943 V, ss_cold | regulation | met |
-| output_high | ≤ 1.245 V | 1.2033 V | 1.2052 V, ss_hot_low_rc | regulation | met |
-| output_low_mismatch | ≥ 1.155 V | | 1.1885 V, ss_cold | regulation | met |
-| output_high_mismatch | ≤ 1.245 V | | 1.2108 V, ss_hot | regulation | met |
-| load_regulation | ≤ 10 mV | 6.58 mV | 7.38 mV, ss_hot | regulation | met |
-| quiescent_current | ≤ 6 µA | 3.21 µA | | quiescent | met |
-| quiescent_current_stretch | ≤ 3 µA | 3.21 µA | | quiescent | missed (stretch) |
-| phase_margin, 10 µA and 2 mA | ≥ 45° | 67.8°, 95.2° | 60.1°, ff_hot, 10 µA | stability | met |
-| undershoot | ≤ 100 mV | 81.1 mV | 94.6 mV, ss_hot | load_step | met |
-| settling | ≤ 10 µs | 0.18 µs | 0.80 µs, ss_hot | load_step | met |
-| supply_rejection | ≥ 40 dB | 43.3 dB | 39.99 dB, ss_cold | supply_rejection | missed, pending |
+| regulates_typical | ≤ 45 mV | 3.04 mV | | function | met |
+| regulates | ≤ 45 mV | 3.04 mV | 4.99 mV, ss_hot_low_rc | function | met |
+| output_low | ≥ 1.155 V | 1.1970 V | 1.1961 V, ss_cold | regulation | met |
+| output_high | ≤ 1.245 V | 1.2030 V | 1.2050 V, ss_hot_low_rc | regulation | met |
+| output_low_mismatch | ≥ 1.155 V | | 1.1882 V, ss_cold | regulation | met |
+| output_high_mismatch | ≤ 1.245 V | | 1.2208 V, ss_hot | regulation | met |
+| load_regulation | ≤ 10 mV | 5.20 mV | 6.10 mV, ss_hot | regulation | met |
+| quiescent_current | ≤ 6 µA | 3.09 µA | | quiescent | met |
+| quiescent_current_stretch | ≤ 3 µA | 3.09 µA | | quiescent | missed (stretch) |
+| phase_margin, 10 µA and 2 mA | ≥ 45° | 72.6°, 91.8° | 65.7°, ff_hot, 10 µA | stability | met |
+| undershoot | ≤ 100 mV | 80.2 mV | 94.1 mV, ss_hot | load_step | met |
+| settling | ≤ 10 µs | 0.16 µs | 0.72 µs, ss_hot | load_step | met |
+| supply_rejection | ≥ 40 dB | 46.6 dB | 43.3 dB, ss_cold | supply_rejection | met |
 | power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
-| model_undershoot | ≤ 15 % | 5.09 % | | model | met |
-| model_undershoot_level (own) | ≤ 100 mV | 77.0 mV | 94.1 mV, ss_hot | model | met |
-| dropout_stretch (ss_cold) | ≤ 250 mV | | 75.3 mV, ss_cold | dropout | met (stretch) |
-| phase_margin_no_load (own) | ≥ 45° | 52.7° | 51.2°, ff_hot | stability | met |
-| phase_margin_no_load_mismatch (own) | ≥ 45° | 51.1° | 49.5°, ff_hot | stability | met |
-| phase_margin_light, 2 µA (own) | ≥ 45° | 51.1° | 49.5°, ff_hot | stability | met |
-| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 49.9°, 5 µA | stability at ss_hot_low_rc | met |
-| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.84 µA, 6.84 µA | 9.77 µA, ff_hot, 2 mA | quiescent | met |
-| startup_leg (own) | ≤ 5 nA | 0.002 nA | 0.006 nA, ff_hot | bias_startup | met |
-| boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 17.6 nA, ff_hot | boost_rest | met |
-| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.4 nA, ff_hot | boost_rest | met |
+| model_undershoot | ≤ 15 % | 4.60 % | | model | met |
+| model_undershoot_level (own) | ≤ 100 mV | 76.5 mV | 93.9 mV, ss_hot | model | met |
+| dropout_stretch (ss_cold) | ≤ 250 mV | | 71.1 mV, ss_cold | dropout | met (stretch) |
+| phase_margin_no_load (own) | ≥ 45° | 58.7° | 57.8°, ff_hot | stability | met |
+| phase_margin_no_load_mismatch (own) | ≥ 45° | | 55.9°, ff_hot | stability | met |
+| phase_margin_light, 2 µA (own) | ≥ 45° | 58.3° | 57.1°, ff_hot | stability | met |
+| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 56.6°, 5 µA | stability at ss_hot_low_rc | met |
+| phase_margin_extra_cap, 50 pF more, no load to 2 mA (own) | ≥ 45° | 46.7° | 46.7°, tt, no load | stability | met |
+| phase_margin_extra_cap_mismatch, 50 pF more, no load (own) | ≥ 45° | | 45.6°, tt | stability | met |
+| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.64 µA, 6.55 µA | 9.29 µA, ff_hot, 10 µA | quiescent | met |
+| startup_leg (own) | ≤ 5 nA | 0.001 nA | 0.008 nA, ff_hot | bias_startup | met |
+| boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 16.7 nA, ff_hot | boost_rest | met |
+| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.9 nA, ff_hot | boost_rest | met |
 | boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0 mV | 0.002 mV | boost_rest | met |
-| ramp_ripple (own) | ≤ 1 mV | 0.015 mV | 0.017 mV, ss_hot_low_rc | boost_band | met |
-| comparator_trip (own) | ≥ 5 mV | 12.8 mV | 11.4 mV, ff_hot | boost_trip | met |
-| pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.077 µA | pass_dc | met |
+| ramp_ripple (own) | ≤ 1 mV | 0.18 mV | 0.35 mV, ff_hot | boost_band | met |
+| comparator_trip (own) | ≥ 5 mV | 13.0 mV | 11.6 mV, ff_hot | boost_trip | met |
+| undershoot_mismatch, ss_hot (own) | ≤ 100 mV | | 108.1 mV | load_step | missed, pending |
+| undershoot_from_heavy, from 0.3 mA and from 1 mA to 2 mA (own) | ≤ 100 mV | 19.2 mV, 6.6 mV | 25.4 mV, ss_hot, from 0.3 mA | load_step_heavy | met |
+| steer_turn_over (own) | 50 to 1200 µA | 328 µA | 193 µA, ss_cold; 585 µA, ff_hot | steering | met |
+| steer_turn_over_mismatch, ss_cold and ff_hot (own) | 50 to 1200 µA | | 151 µA; 809 µA | steering | met |
+| steer_light and steer_full, HEAVY over VIN at 10 µA and 2 mA (own) | ≤ 0.1, ≥ 0.9 | 0.0005, 0.996 | 0.0014, ss_cold; 0.993, ff_hot | steering | met |
+| pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.075 µA | pass_dc | met |
 | trim_step_smallest (own) | ≥ 4 mV | 4.52 mV | 4.45 mV, ss_hot_low_rc | trim_steps | met |
 | trim_step_largest (own) | ≤ 6 mV | 5.08 mV | 5.16 mV, ss_hot_low_rc | trim_steps | met |
-| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.38 mV, ff_hot; 5.27 mV, tt | trim_steps | met |
+| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.41 mV, ff_hot; 5.43 mV, ff_hot | trim_steps | met |
 | trim_step_smallest_temperature and _largest_temperature, tt at -20 and 85 °C (own) | 4 to 6 mV | | 4.50 mV, 85 °C; 5.10 mV, 85 °C | trim_steps | met |
-| trim_error, 30 dies a corner (own) | ≤ 12 mV | 5.64 mV | 6.98 mV, ss_cold | trim | met |
+| trim_error, 30 dies a corner (own) | ≤ 12 mV | | 7.05 mV, ff_hot | trim | met |
 | trim_clipped, 30 dies a corner (own) | 0 | 0 | 0 | trim | met |
-| phase_margin_trim_ends, codes 0 and 7, no load and 10 µA (own) | ≥ 45° | 51.8° | 50.4°, ff_hot, code 0, no load | stability | met |
-| trim_change_pull (own) | ≤ 50 nA | 0.35 nA | 19.1 nA, ff_hot, no load | trim_change | met |
-| trim_change_pull_mismatch, ff_hot (own) | ≤ 50 nA | | 25.6 nA, no load | trim_change | met |
+| phase_margin_trim_ends, codes 0 and 7, no load and 10 µA (own) | ≥ 45° | 57.9° | 57.0°, ff_hot, code 0, no load | stability | met |
+| trim_change_pull (own) | ≤ 50 nA | 0.35 nA | 18.2 nA, ff_hot, no load | trim_change | met |
+| trim_change_pull_mismatch, ff_hot (own) | ≤ 50 nA | | 27.5 nA, no load | trim_change | met |
 | trim_change_settle (own) | ≤ 10 µs | 0 µs | 0 µs | trim_change | met |
 
-The run ends SIGNOFF OPEN: every row is met but supply rejection at ss_cold, which reads 39.99 dB
-against 40 dB and stands in `signoff/pending`, and the three planted circuit faults are caught
-(the comparator's reversed pair, its limiter a tenth of its size, and the trim's two- and
-four-unit switches swapped, which the step rows catch). Before the trim the same row read 40.0 dB
-there. Centring code 4 on 1.2 V raised VOUT at ss_cold and 2 mA by about 6 mV, and at 1.62 V the
-rejection falls by about 0.008 dB per millivolt of VOUT; nothing in the leaves that run from their
-schematics raises it, and the lever, more OTA tail current at heavy load, changes the drawn OTA
-(`doc/notes/trim.rst`). `signoff/pending` also lists the aims that are missed and one mismatch
-sample of the load step that is not judged by a row. Ground current at ff_hot with 2 mA (9.77 µA)
-and undershoot at ss_hot (94.6 mV; one of 30 mismatch samples there reaches 100.23 mV,
-`runs/load_step_mismatch.md`) are met with little to spare. `trim_change_settle` reads 0 because a
-single step moves VOUT by 0.4 %, inside the 1 % band from the start; the bench also prints the time
-to come within 1 mV, 4.0 to 9.9 µs. Each drawn cell's own configuration
+The run ends SIGNOFF OPEN: every row of the specification is met at every corner, and the one
+row that fails, our own `undershoot_mismatch`, stands in `signoff/pending`. Two of its 30 samples
+at ss_hot dip 100.5 and 108.1 mV, and four attempts to bring them under 100 mV are recorded in
+`doc/notes/undershoot.rst`. The three planted circuit faults are caught (the comparator's
+reversed pair, its limiter a tenth of its size, and the trim's two- and four-unit switches
+swapped). Supply rejection, which read 39.99 dB at ss_cold before, reads 43.3 dB there since
+the comparator's tail feeds the OTA at heavy load (`doc/notes/steering.rst`), and the ground
+current at ff_hot fell from 9.77 to 9.29 µA. `signoff/pending` also lists the aims that are
+missed. `trim_change_settle` reads 0 because a single step moves VOUT by 0.4 %, inside the 1 % band
+from the start. Each drawn cell's own configuration
 (`signoff/toula_bias.toml`, `toula_ota.toml`, `toula_pass.toml`, `toula_miller.toml`) ends SIGNOFF
 PASS with DRC and LVS clean.
 
@@ -130,42 +141,48 @@ tt in the CI run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| VOUT | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
+| VOUT | 1.1807 V | 1.1852 V | 1.1900 V | 1.1947 V | 1.1998 V | 1.2046 V | 1.2097 V | 1.2146 V |
 
 The production procedure (`toula/trim.py`) reads VOUT once at 27 °C, 1.8 V and 150 µA at code 4
 and writes code = 4 + round((1.2 V - VOUT) / 4.8 mV), refusing a code outside 0 to 7 and a reading
 more than 0.2 V off. The `trim` command bench (`toula/trim_bench.py`) runs it on 30 dies at each
 corner, each die one mismatch draw of the corner's process, and then runs the same die with its
 code at the corner's temperature and supply at 10 µA, 100 µA, 1 mA and 2 mA. In the CI run the
-worst error after trim is 5.64 mV at tt and 6.98 mV at ss_cold, and no die is clipped;
-`make trim_record` keeps the codes chosen and each die's figures in `runs/trim.md` (codes 3 to 5
-at every corner). `trim_change` writes codes through 10 kΩ with 2 ns of skew between bits while
-the regulator runs at no load, 10 µA and 2 mA: single steps 20 µs apart keep the comparator's
-pull-down under 26 nA, and a jump from 0 to 7 fires it (up to 0.25 µA at tt and 0.38 µA with
-mismatch at ff_hot, no load), which is why the datasheet asks for single steps. `make trim_sweep`
-writes every ordered pair of codes at three loads and four corners to `runs/trim_sweep.md`.
+worst error after trim is 7.05 mV (ff_hot), and no die is clipped; `make trim_record` keeps the
+codes chosen and each die's figures in `runs/trim.md`. `trim_change` writes codes through 10 kΩ
+with 2 ns of skew between bits while the regulator runs at no load, 10 µA and 2 mA: single steps
+20 µs apart keep the comparator's pull-down under 28 nA, and a jump from 0 to 7 fires it (0.30 µA
+at tt and up to 0.52 µA with mismatch at ff_hot, no load), which is why the datasheet asks for
+single steps. `make trim_sweep`
+writes every ordered pair of codes at three loads and four corners to `runs/trim_sweep.md`; the
+page there was written on 2026-12-25, before the tail steering, and was not made again.
 
 ### Current budget
 
 `signoff sim signoff/toula.toml budget --corner tt --at iload=... --schematic` reads each branch of
 the whole regulator after power-up, on the schematic netlists, since the device names it probes are
-the schematic's. The figures are from that command on 2026-12-25, with the trim at code 4. Its total is the supply current less the load's, as in `quiescent`.
+the schematic's. The figures are from that command on 2026-12-26, with the trim at code 4. Its
+total is the supply current less the load's, as in `quiescent`.
 
 | Branch | No load | 10 µA | 2 mA |
 |---|---|---|---|
 | Bias core, two branches | 0.50 µA | 0.50 µA | 0.50 µA |
 | VBN branch | 0.26 µA | 0.26 µA | 0.26 µA |
-| OTA tail, fixed part | 0.34 µA | 0.33 µA | 0.33 µA |
-| OTA tail, copy of ISENSE | 0.41 µA | 1.85 µA | 1.85 µA |
+| OTA tail, fixed part | 0.23 µA | 0.22 µA | 0.22 µA |
+| OTA tail, copy of ISENSE | 0.36 µA | 1.62 µA | 1.61 µA |
+| OTA tail, steered from the comparator | 0 | 0 | 1.72 µA |
 | Replica current into ISENSE | 0.22 µA | 1.00 µA | 1.00 µA (clamped) |
 | Clamp reference | 0.12 µA | 0.12 µA | 0.12 µA |
-| Dip comparator, tail and bleed | 0.44 µA | 1.86 µA | 1.86 µA |
-| Divider and the rest | 0.98 µA | 0.97 µA | 0.97 µA |
-| Total | 3.26 µA | 6.89 µA | 6.90 µA |
+| Dip comparator, tail and bleed | 0.46 µA | 1.97 µA | 0.14 µA |
+| Load detector and its inverter | 0.005 µA | 0.006 µA | 0.044 µA |
+| Divider and the rest | 0.98 µA | 0.98 µA | 0.97 µA |
+| Total | 3.12 µA | 6.67 µA | 6.59 µA |
 
-The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA tail and the
-comparator's tail, both 2:1 copies of it, stop growing there. The pull-down itself carries under
-0.3 nA at rest in these runs.
+The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA's copy (28
+fingers against the diode's 16) and the comparator's tail (34 fingers) stop growing there. Above
+the detector's turn-over, 250 to 330 µA at tt, 30 of the comparator's fingers feed the OTA's tail
+and 2 carry nothing, so the OTA's tail grows from 1.85 to 3.55 µA with no more ground current.
+The pull-down itself carries under 0.3 nA at rest in these runs.
 
 ### Load transient
 
@@ -176,12 +193,20 @@ of the design review) cost a few millivolts back. `doc/notes/undershoot.rst`,
 `doc/notes/comparator_rest.rst` and `doc/notes/replica_tail_loop.rst` keep the attempts.
 
 The comparator only pulls GATE down, so the step back from 2 mA to 10 µA is left to the small-signal
-loop, and VOUT overshoots by 167 mV at tt (`load_step`, printed with no row). With 1 µs edges at
-tt it dips 141 mV and overshoots 246 mV (`load_step_fast`, printed). A step from no load to 10 µA
-and back with 1 µs edges dips 69 mV and overshoots 69 mV at tt (`load_step_light`, printed). These
-three are single `signoff sim` runs at tt on the extracted core, made again on 2026-12-25 with the
-trim at code 4. With 30 mismatch samples at ss_hot
-on the extracted core the undershoot spans 90.7 to 100.2 mV (`runs/load_step_mismatch.md`, 2026-12-25).
+loop, and VOUT overshoots by 138 mV at tt (`load_step`, printed with no row). With 1 µs edges at
+tt it dips 140 mV and overshoots 215 mV (`load_step_fast`, printed). A step from no load to 10 µA
+and back with 1 µs edges dips 69 mV and overshoots 72 mV at tt (`load_step_light`, printed). These
+three are single `signoff sim` runs at tt on the extracted core, made on 2026-12-26 with the trim
+at code 4. A step from 0.3 mA to 2 mA dips 17 to 25 mV over
+the corners; 0.3 mA is near the turn-over at tt and under it at ff_hot, so the same row also steps
+from 1 mA, above it at every corner and sample, which dips 5.8 to 8.9 mV (row
+`undershoot_from_heavy`; the 1 mA step was added after the run named under Results and its
+figures are from the clean-clone run made after the review of the change).
+
+With 30 mismatch samples at ss_hot the undershoot spans 87.4 to 108.1 mV in the CI run, and two
+samples exceed 100 mV (row `undershoot_mismatch`, pending). The design before the steering read
+90.7 to 100.2 mV on its own draws (`runs/load_step_mismatch.md`), and 101.2 mV at worst on a
+second set of seeds, so that row would not have held there either (`doc/notes/undershoot.rst`).
 
 ### Crossings of the ranges
 
@@ -192,16 +217,19 @@ there, the output holds, and every figure that has a row would meet it.
 ### Stability at tt
 
 `signoff sim signoff/toula.toml stability --corner tt --at iload=...` on the extracted core, loop
-broken between FB and INP by Middlebrook's double injection, at code 4 and at the trim's ends
-(2026-12-25; the code 4 figures at no load, 10 µA and 2 mA and the code 0 and 7 figures at no load
-and 10 µA are also those of the CI run):
+broken between FB and INP by Middlebrook's double injection, at code 4, at the trim's ends and
+with 50 pF more at VOUT (2026-12-26, the runs of `make plots` and one at 2 µA; the figures that
+rows judge are also those of the CI run):
 
-| Load | Phase margin | Crossover | Code 0 | Code 7 |
-|---|---|---|---|---|
-| 0 | 52.7° | 52 kHz | 51.8° | 53.4° |
-| 2 µA | 51.1° | 136 kHz | | |
-| 10 µA | 67.8° | 227 kHz | 67.2° | 68.2° |
-| 2 mA | 95.2° | 253 kHz | 94.9° | 95.5° |
+| Load | Phase margin | Crossover | Code 0 | Code 7 | 50 pF more |
+|---|---|---|---|---|---|
+| 0 | 58.7° | 43 kHz | 57.9° | 59.4° | 46.7° |
+| 2 µA | 58.3° | 117 kHz | | | 49.1° |
+| 10 µA | 72.6° | 197 kHz | 72.0° | 73.1° | 62.7° |
+| 2 mA | 91.8° | 413 kHz | 91.5° | 92.0° | 91.4° |
+
+The crossover at 2 mA went from 253 to 413 kHz when the comparator's tail began to feed the OTA
+there, and supply rejection at 1 kHz rose with it.
 
 ### Gain from r_o
 
@@ -212,14 +240,16 @@ current. These figures are on the extracted OTA.
 
 | OTA | Input pair | Mirror | Gain | GBW |
 |---|---|---|---|---|
-| toula_ota | 20/4 µm lvt | 48/4 µm lvt | 40.0 dB | 199 kHz |
-| minimum-length copy | 0.75/0.15 µm lvt | 4.2/0.35 µm lvt | 19.3 dB | 165 kHz |
+| toula_ota | 20/4 µm lvt | 48/4 µm lvt | 39.8 dB | 170 kHz |
+| minimum-length copy | 0.75/0.15 µm lvt | 4.2/0.35 µm lvt | 19.4 dB | 148 kHz |
 
-Over the corners and both ends of the output swing the drawn OTA gives 39.0 to 40.5 dB, short of
+These are the runs of 2026-12-26, on the OTA with its 0.22 µA fixed tail and 28-finger copy, which
+lower the GBW at this bias point but not the gain. Over the corners and both ends of the output
+swing the drawn OTA gives 38.9 to 40.3 dB, short of
 its 46 dB aim (`doc/notes/ota_gain.rst`). Load regulation, which needs about 40 dB, is still met.
 The mirror went from 6/4 to 48/4 µm to bring its gm/ID near that of the replica and keep the local
 loop through the replica-fed tail under one (`doc/notes/replica_tail_loop.rst`), and its pole sits
-at 1.6 to 2.0 MHz.
+at 1.35 to 1.7 MHz.
 
 ## Model
 
@@ -255,11 +285,11 @@ Figures from the `model` bench in the CI run named under Results, on the extract
 
 | Corner | Transistors | Model | Error | Trim error |
 |---|---|---|---|---|
-| tt | 81.15 mV | 77.02 mV | 5.09 % | 0.74 mV |
-| ss_cold | 80.26 mV | 75.74 mV | 5.62 % | 0.33 mV |
-| ss_hot | 94.64 mV | 94.06 mV | 0.61 % | 0.87 mV |
-| ff_hot | 81.22 mV | 77.47 mV | 4.63 % | 1.22 mV |
-| ss_hot_low_rc | 86.79 mV | 84.29 mV | 2.88 % | 0.85 mV |
+| tt | 80.21 mV | 76.52 mV | 4.60 % | 0.08 mV |
+| ss_cold | 79.70 mV | 75.39 mV | 5.40 % | 1.51 mV |
+| ss_hot | 94.07 mV | 93.93 mV | 0.15 % | 0.85 mV |
+| ff_hot | 80.06 mV | 76.58 mV | 4.35 % | 0.53 mV |
+| ss_hot_low_rc | 86.11 mV | 84.26 mV | 2.15 % | 0.81 mV |
 
 The bench takes one to two minutes a corner.
 
@@ -267,10 +297,13 @@ VOUT at each code at 150 µA at tt, from the same run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Transistors | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
-| Model | 1.1803 V | 1.1848 V | 1.1896 V | 1.1943 V | 1.1993 V | 1.2042 V | 1.2092 V | 1.2142 V |
+| Transistors | 1.1807 V | 1.1852 V | 1.1900 V | 1.1947 V | 1.1998 V | 1.2046 V | 1.2097 V | 1.2146 V |
+| Model | 1.1808 V | 1.1853 V | 1.1901 V | 1.1947 V | 1.1998 V | 1.2047 V | 1.2097 V | 1.2147 V |
 
-The model's VOUT sits 0.7 mV under the transistors' at every code at tt, with the same steps. The
+The model's VOUT sits within 0.1 mV of the transistors' at every code at tt, with the same steps.
+The model has no load detector: its OTA tail is that of light load at every load, which is right
+for the step from 10 µA, since the detector moves after the dip's bottom, and it leaves the
+model's supply rejection and loop at 2 mA those of the design before the steering. The
 model dips a few millivolts less than the transistors at every corner. It covers the load step
 from a regulated state. At power-up, with VIN near zero, its OTA can hold GATE below ground, which
 the transistors cannot.
@@ -288,12 +321,18 @@ The four core cells are drawn by short Magic Tcl scripts under `layout/` that pl
 devices with Magic's own generators and draw their wires. `make layout` builds GDS and .mag under
 `build/layout/`; `make pictures` writes the pictures in `doc/layout/`. Each drawn cell has its own
 sign-off configuration of kind analog (DRC, LVS and one row on the cell), and
-`signoff/toula.toml` runs the whole regulator on their extracted netlists.
+`signoff/toula.toml` runs the whole regulator on their extracted netlists. For the bias, OTA and
+pass cells it takes them through its `extracted` key from `make merged`: `signoff extract` writes
+Magic's netlist, one device per finger, and `tools/merge_fingers.py` writes the fingers that share
+their nets, model and size as one device with nf fingers, keeping every extracted capacitor. The
+pass device's 128 fingers then cost ngspice 3 devices in place of 132, and the load step at tt ran
+in 24 s against 61 s, reading 80.201 mV against 80.204 mV. Signoff checks the merged netlists
+against the schematics.
 
 | Cell | Area | Matching | Row of its own |
 |---|---|---|---|
 | toula_bias | 1499 µm² | 1:4 pair in common centroid with dummies, resistor string in one row | bias current ratio after start-up |
-| toula_ota | 3957 µm² | input pair as ABBA over BAAB with dummies, mirror interdigitated with dummies | open-loop gain of at least 38 dB |
+| toula_ota | 3957 µm² | input pair as ABBA over BAAB with dummies, mirror interdigitated with dummies, tail copy A B A with dummies at both ends | open-loop gain of at least 38 dB |
 | toula_pass | 884 µm² | seven pass units and the replica in one finger row, replica at the end | VSG at 2 mA |
 | toula_miller | 6699 µm² | seven MIM units in one row | capacitance |
 
@@ -311,7 +350,9 @@ make          # netlists the cells and runs every bench of the whole regulator a
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make tables` writes the gm/ID, ID/W, gm·r_o, r_o·ID, fT and VGS tables under `build/gmid/`, and
+`make merged` extracts the drawn transistor cells and writes their merged netlists under
+`build/merged/` (part of `make build`). `make tables` writes the gm/ID, ID/W, gm·r_o, r_o·ID, fT
+and VGS tables under `build/gmid/`, and
 `make sizing` prints each device's L, W, planned current, gm/ID, gm and r_o from them, and
 `make crossings` runs the crossing corners, `make plots` redraws the datasheet's curves and
 `make model` compiles the Verilog-A model. `make trim_record` runs the production trim on 30 dies at
@@ -334,7 +375,7 @@ line is SIGNOFF PASS is signed off. Until then the open items are listed in `sig
 | `toula/` | measurements of phase margin, undershoot and settling, run as bench post scripts; the model bench and its fits; the production trim procedure (`trim.py`) and the `trim` bench that runs it on simulated dies (`trim_bench.py`) |
 | `model/` | Verilog-A model of the regulator |
 | `layout/` | Magic Tcl scripts, one per drawn cell |
-| `tools/` | device tables, the sizing report, the layout pictures, the datasheet curves and the pages of the records in `runs/` |
+| `tools/` | device tables, the sizing report, the merged extractions, the layout pictures, the datasheet curves and the pages of the records in `runs/` |
 | `tests/` | tests of the measurements; `tests/cases/` holds inputs we wrote, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations (the regulator and each drawn cell), the locked limits and the pending list |
 | `runs/` | records of runs made once outside CI: the crossing corners, the load step with mismatch, the model alone, the production trim on 120 dies (`make trim_record`) and every ordered pair of trim codes (`make trim_sweep`) |

@@ -2,11 +2,12 @@
 
 TOULA is a capless low-dropout regulator for SKY130 (sky130A). It makes 1.2 V from a 1.62 V to
 1.98 V supply for loads from 10 µA to 2 mA, with 50 pF of MIM capacitance on chip, and draws
-3.21 µA at no load. A five-transistor OTA with long devices gets its gain from output resistance
-rather than current, and a dip comparator pulls the pass gate down on a fast load step. A 3-bit
-trim, set once at production test, takes VOUT to within 7 mV of 1.2 V over load, supply and
-temperature. The regulator needs a 0.6 V reference from outside. Supply rejection at 1 kHz misses
-its 40 dB limit at ss_cold by 0.01 dB (below).
+3.09 µA at no load. A five-transistor OTA with long devices gets its gain from output resistance
+rather than current, and a dip comparator pulls the pass gate down on a fast load step; above a
+few hundred microamps of load the comparator's tail current moves to the OTA for supply rejection.
+A 3-bit trim, set once at production test, takes VOUT to within 7.1 mV of 1.2 V over load, supply
+and temperature. The regulator needs a 0.6 V reference from outside, and the domain may add up to
+50 pF at VOUT.
 
 ```
  VIN ──┬──────────────┬─────────────────────────────┬─────────────┐
@@ -52,43 +53,91 @@ its 40 dB limit at ss_cold by 0.01 dB (below).
 Min, typ and max are taken over the four sign-off corners: tt (27 °C, 1.8 V), ss_cold (-20 °C,
 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), the slow corners with high R and C and
 ff_hot with low. Typ is tt. Every figure comes from `signoff run signoff/toula.toml` as CI ran it on
-a clean clone on 2026-12-25, with the trim at code 4. The bias, OTA, pass device and Miller
+a clean clone on 2026-12-26 (commit c079376), with the trim at code 4. The bias, OTA, pass device and Miller
 capacitor are simulated from their extracted layouts, the dip comparator, divider and output
 capacitor from their schematics, with estimated loads on the routes between cells ("extracted
 core" below).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | 10 µA to 2 mA | 1.1943 | 1.1954 to 1.2033 | 1.2049 | V | extracted core |
-| Output voltage, 30 mismatch samples | 10 µA to 2 mA, each corner | 1.1885 | | 1.2108 | V | extracted core |
-| Load regulation | 10 µA to 2 mA | 6.53 | 6.58 | 7.38 | mV | extracted core |
-| Quiescent current | no load | | 3.21 | | µA | extracted core, tt only |
-| Ground current | 10 µA or 2 mA | 4.81 | 6.84 | 9.77 | µA | extracted core |
-| Phase margin | no load | 51.2 | 52.7 | 55.9 | ° | extracted core |
-| Phase margin | 10 µA | 60.1 | 67.8 | 77.3 | ° | extracted core |
-| Phase margin | 2 mA | 93.2 | 95.2 | 97.3 | ° | extracted core |
-| Phase margin, 30 mismatch samples | no load | 49.5 | | | ° | extracted core |
-| Phase margin, codes 0 and 7 | no load and 10 µA | 50.4 | 51.8 | | ° | extracted core |
-| Undershoot | 10 µA to 2 mA, 5 µs edge | 80.3 | 81.1 | 94.6 | mV | extracted core |
-| Settling to 1 % | after that edge | 0.09 | 0.18 | 0.80 | µs | extracted core |
-| Supply rejection | 1 kHz, 2 mA | 39.99 | 43.3 | 46.2 | dB | extracted core |
+| Output voltage | 10 µA to 2 mA | 1.1961 | 1.1970 to 1.2030 | 1.2046 | V | extracted core |
+| Output voltage, 30 mismatch samples | 10 µA to 2 mA, each corner | 1.1882 | | 1.2208 | V | extracted core |
+| Load regulation | 10 µA to 2 mA | 5.11 | 5.20 | 6.10 | mV | extracted core |
+| Quiescent current | no load | | 3.09 | | µA | extracted core, tt only |
+| Ground current | 10 µA or 2 mA | 4.65 | 6.55 to 6.64 | 9.29 | µA | extracted core |
+| Phase margin | no load | 57.8 | 58.7 | 62.0 | ° | extracted core |
+| Phase margin | 10 µA | 65.7 | 72.6 | 81.3 | ° | extracted core |
+| Phase margin | 2 mA | 89.9 | 91.8 | 93.7 | ° | extracted core |
+| Phase margin, 30 mismatch samples | no load | 55.9 | | | ° | extracted core |
+| Phase margin, codes 0 and 7 | no load and 10 µA | 57.0 | 57.9 | | ° | extracted core |
+| Phase margin, 50 pF more at VOUT | no load to 2 mA | 46.7 | 46.7 | | ° | extracted core |
+| Phase margin, 50 pF more, 30 mismatch samples | no load | 45.6 | | | ° | extracted core |
+| Undershoot | 10 µA to 2 mA, 5 µs edge | 79.7 | 80.2 | 94.1 | mV | extracted core |
+| Undershoot, 30 mismatch samples at ss_hot | 10 µA to 2 mA, 5 µs edge | 87.4 | | 108.1 | mV | extracted core |
+| Undershoot | 0.3 mA to 2 mA, 5 µs edge | 16.7 | 19.2 | 25.4 | mV | extracted core |
+| Undershoot | 1 mA to 2 mA, 5 µs edge | 5.8 | 6.6 | 8.9 | mV | extracted core, later run |
+| Settling to 1 % | after that edge | 0.06 | 0.16 | 0.72 | µs | extracted core |
+| Supply rejection | 1 kHz, 2 mA | 43.3 | 46.6 | 49.3 | dB | extracted core |
 | Power-up error | 50 µs after a 10 µs ramp | 0 | 0 | 0.002 | % | extracted core |
-| Dropout | 2 mA, 2 % drop, ss_cold | | | 75.3 | mV | extracted core, ss_cold only |
-| Comparator trip, FB below VREF | 100 nA of pull-down | 11.4 | 12.8 | 16.3 | mV | comparator schematic |
+| Dropout | 2 mA, 2 % drop, ss_cold | | | 71.1 | mV | extracted core, ss_cold only |
+| Comparator trip, FB below VREF | 100 nA of pull-down | 11.6 | 13.0 | 16.5 | mV | comparator schematic |
+| Load detector turn-over | slow ramp up | 193 | 328 | 585 | µA | extracted core |
 
-Other figures measured once at tt on the extracted core with `signoff sim` on 2026-12-25, with no
+The step from 1 mA, which starts above the load detector's turn-over at every corner and in every
+mismatch sample, was added after that run; its figures are from the clean-clone CI run made after
+the review of the change, on the same day.
+
+Other figures measured once at tt on the extracted core with `signoff sim` on 2026-12-26, with no
 row:
 
 | Parameter | Condition | Value |
 |---|---|---|
-| Overshoot after a falling step | 2 mA to 10 µA, 5 µs edge | 167 mV |
-| Undershoot and overshoot | 10 µA to 2 mA and back, 1 µs edges | 141 mV and 246 mV |
-| Undershoot and overshoot | 0 to 10 µA and back, 1 µs edges | 69 mV and 69 mV |
+| Overshoot after a falling step | 2 mA to 10 µA, 5 µs edge | 138 mV |
+| Undershoot and overshoot | 10 µA to 2 mA and back, 1 µs edges | 140 mV and 215 mV |
+| Undershoot and overshoot | 0 to 10 µA and back, 1 µs edges | 69 mV and 72 mV |
 | Overshoot at power-up | 10 µs ramp, 10 µA and 2 mA | none; the peak equals the final level |
-| Supply rejection | 100 kHz, 2 mA | 8.1 dB |
+| Supply rejection | 100 kHz, 2 mA | 11.3 dB |
 
-With 30 mismatch samples at ss_hot the undershoot spans 90.7 mV to 100.2 mV (a `signoff sim` run
-on 2026-12-25), so one sample in 30 exceeds the 100 mV limit there (`runs/load_step_mismatch.md`).
+With 30 mismatch samples at ss_hot the undershoot spans 87.4 mV to 108.1 mV in the CI run, so two
+samples in 30 exceed 100 mV there, although the corner itself dips 94.1 mV
+(`doc/notes/undershoot.rst`).
+
+## Integration limits
+
+These are the conditions under which the rows above hold, for a designer who places TOULA.
+
+**Capacitance at VOUT.** The 50 pF of `toula_cout` is inside, and Cout is a total: the domain's own
+capacitance at VOUT (decoupling cells, wiring, the loads' gates) adds to it and lowers the output
+pole at no load, where the loop has the least margin. Up to 50 pF more, 100 pF in all, keeps at
+least 45° of phase margin at every corner at no load, 2 µA, 10 µA and 2 mA, and with 30 mismatch
+samples at no load at each corner (rows `phase_margin_extra_cap` and
+`phase_margin_extra_cap_mismatch`, figures under Electrical characteristics). A domain that brings
+more must take that much MIM out of `toula_cout`, whose drawing will be made of units for it.
+
+**Reference.** VREF is characterised behind 20 kΩ of source resistance. The trim reads VOUT
+itself, so the reference's own error is trimmed out with the rest.
+
+**Load above a few hundred microamps.** Above the load detector's turn-over (typically 330 µA at tt,
+190 to 590 µA over the corners, 150 to 810 µA with mismatch) the dip comparator's tail feeds the
+OTA and the comparator no longer pulls the gate down; a step that starts there is carried by the
+loop alone and dips far less than one from 10 µA (`load_step_heavy`). The detector is slow on
+purpose: on a 10 µA to 2 mA step in 5 µs, HEAVY reaches 0.6 V 1.2 to 2.6 µs after the edge
+starts (probe runs at the four corners on 2026-12-26), and it comes back more slowly after the
+load falls, since only its 45 nA sink discharges it.
+
+**Noise, temperature and supply.** At tt and code 4, from `make plots` on 2026-12-26 (`noise`,
+`vout_temperature` and `line_regulation` benches, extracted core, VREF ideal in the last two):
+
+| Figure | 10 µA | 2 mA |
+|---|---|---|
+| Output noise, 10 Hz to 100 kHz | 46.3 µV rms | 43.8 µV rms |
+| Noise density at 1 kHz and 10 kHz | 203 and 182 nV/√Hz | 194 and 170 nV/√Hz |
+| VOUT at -20, 27 and 85 °C | 1.2019, 1.2030, 1.2042 V | 1.1972, 1.1978, 1.1982 V |
+| VOUT from VIN 1.62 V to 1.98 V | +0.55 mV | +0.73 mV |
+
+ngspice gives the divider's res_xhigh_po bodies no noise, so the noise bench adds their thermal
+noise back; without it the output noise would read about 31 and 26 µV rms. The reference's own
+noise and drift add to these, times two.
 
 ## Output trim
 
@@ -108,15 +157,14 @@ Integration rules:
   bits of one write may switch a few nanoseconds apart.
 
 On single steps written that way, at no load, 10 µA and 2 mA, the dip comparator's pull-down
-stays at most 19.1 nA over the four corners and at most 25.6 nA with 30 mismatch samples at ff_hot,
-where its trip is smallest, under its 50 nA rest limit; an earlier run with 30 samples at each of
-the four corners (finer 50 ns steps) gave at most 26 nA. VOUT moves by one step with no overshoot
-or undershoot beyond 0.34 mV. Each step is 0.4 % of VOUT, inside 1 % from the start; VOUT is within
-1 mV of its new level 4.0 to 9.9 µs after the write. A jump from code 0 to 7 in one write fires the
-comparator at no load (a pull-down peak of 0.25 µA at tt and up to 0.38 µA with mismatch at
-ff_hot) and overshoots by 4.2 mV at tt and up to 6.7 mV with mismatch at ff_hot; the earlier run
-with mismatch at every corner reached 0.5 µA and 11 mV. That is why codes are written in single
-steps. These figures come from `trim_change` in the CI run named under Electrical characteristics;
+stays at most 18.2 nA over the four corners and at most 27.5 nA with 30 mismatch samples at ff_hot,
+where its trip is smallest, under its 50 nA rest limit. VOUT moves by one step with no overshoot
+or undershoot beyond 0.25 mV. Each step is 0.4 % of VOUT, inside 1 % from the start; VOUT is within
+1 mV of its new level 3.6 to 11.4 µs after the write. A jump from code 0 to 7 in one write fires the
+comparator at no load (a pull-down peak of 0.30 µA at tt and up to 0.52 µA with mismatch at
+ff_hot) and overshoots by 5.1 mV at tt and up to 10.0 mV with mismatch at ff_hot. That is why codes
+are written in single steps. These figures come from `trim_change` in the CI run named under
+Electrical characteristics (the jump in one write, not a row, from the same runs' logs);
 every ordered pair of codes is in `runs/trim_sweep.md` (`make trim_sweep`).
 
 VOUT against code at 150 µA, 1.8 V and 27 °C (tt), from `trim_steps` in the sign-off run named
@@ -124,11 +172,11 @@ under Electrical characteristics:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| VOUT | 1.1810 V | 1.1856 V | 1.1903 V | 1.1950 V | 1.2001 V | 1.2049 V | 1.2100 V | 1.2149 V |
+| VOUT | 1.1807 V | 1.1852 V | 1.1900 V | 1.1947 V | 1.1998 V | 1.2046 V | 1.2097 V | 1.2146 V |
 
-A step is 4.5 to 5.1 mV at tt, 4.5 to 5.1 mV over the four corners, 4.5 to 5.1 mV for tt at
--20 °C and 85 °C, and 4.4 to 5.3 mV with 30 mismatch samples at each corner, so VOUT rises with the
-code at every corner.
+A step is 4.5 to 5.1 mV at tt, 4.5 to 5.2 mV over the corners, 4.5 to 5.1 mV for tt at -20 °C
+and 85 °C, and 4.4 to 5.4 mV with 30 mismatch samples at each corner, so VOUT rises with the code
+at every corner.
 
 ### Production procedure
 
@@ -148,28 +196,30 @@ One reading and one write per die:
 The `trim` bench runs this procedure (`toula/trim.py`) on simulated dies: each die is a corner's
 process with one of 30 fixed-seed mismatch draws. It reads the die at the test conditions above,
 chooses the code, and runs the same die with that code at its corner's temperature and supply at
-10 µA, 100 µA, 1 mA and 2 mA. From `make trim_record` on 2026-12-25 (`runs/trim.md`, 120 dies on the
-extracted core):
+10 µA, 100 µA, 1 mA and 2 mA. From `make trim_record` on 2026-12-26 (`runs/trim.md`, 120 dies on the
+extracted core, the same figures as the CI run):
 
 | Corner | VOUT read at code 4 | Codes chosen | Error after trim, worst | Clipped dies |
 |---|---|---|---|---|
-| tt | 1.1944 to 1.2060 V | 3 to 5 | 5.64 mV | 0 of 30 |
-| ss_cold | 1.1951 to 1.2066 V | 3 to 5 | 6.98 mV | 0 of 30 |
-| ss_hot | 1.1951 to 1.2066 V | 3 to 5 | 6.49 mV | 0 of 30 |
-| ff_hot | 1.1939 to 1.2054 V | 3 to 5 | 6.52 mV | 0 of 30 |
+| tt | 1.1919 to 1.2158 V | 1 to 6 | 5.63 mV | 0 of 30 |
+| ss_cold | 1.1926 to 1.2165 V | 1 to 6 | 5.58 mV | 0 of 30 |
+| ss_hot | 1.1926 to 1.2165 V | 1 to 6 | 6.71 mV | 0 of 30 |
+| ff_hot | 1.1913 to 1.2152 V | 1 to 6 | 7.05 mV | 0 of 30 |
 
-The error after trim is at most 6.98 mV (0.58 %), against 12 mV allowed and an aim of 8 mV, and no
-die of the 120 is clipped. The codes chosen span 3 to 5, so two steps remain at each end of the
-range for spread that these draws do not reach.
+The error after trim is at most 7.05 mV (0.59 %), against 12 mV allowed and an aim of 8 mV, and no
+die of the 120 is clipped. The codes chosen span 1 to 6, so one step remains at each end of the
+range. The dies read a wider spread at code 4 than on the design before the tail steering (1.194
+to 1.207 V), which `doc/notes/steering.rst` discusses.
 
 ## Model
 
 `model/toula.va` is a Verilog-A model of the whole regulator for OpenVAF, with parameters fitted
 from block runs at each corner by the `model` bench. Its undershoot on the 10 µA to 2 mA step is
-77.0 mV at tt against 81.1 mV for the transistors, 5.1 % apart, and within 0.6 % to 5.6 % at the
-other corners. Its three trim inputs give VOUT within 1.3 mV of the transistors' at every code and
-corner. It is good from a regulated state only; it does not model power-up. These figures are from
-the CI run named above.
+76.5 mV at tt against 80.2 mV for the transistors, 4.6 % apart, and within 0.2 % to 5.4 % at the
+other corners. Its three trim inputs give VOUT within 1.6 mV of the transistors' at every code and
+corner. It is good from a regulated state only; it does not model power-up, and it has no load
+detector, so at heavy load its OTA tail is that of light load. These figures are from the CI run
+named above.
 
 The model gives the undershoot of the 10 µA to 2 mA step against its edge time, which the
 transistor sign-off does not cover (`make records`, `runs/model_records.md`, a run made before the
@@ -185,6 +235,7 @@ Edges of 2 µs or faster take the dip beyond 100 mV at every corner, in the mode
 ## Layout
 
 The four core cells are drawn in Magic and pass DRC and LVS in their own sign-off configurations.
+The OTA was redrawn for the tail steering, with its area unchanged.
 The dip comparator, the divider and the output capacitor are not drawn yet, so the total area is
 not known.
 
@@ -200,7 +251,7 @@ not known.
 ## Typical curves
 
 All at tt on the extracted core with the trim at code 4, made by `tools/datasheet_plots.py`
-(`make plots`, run on 2026-12-25).
+(`make plots`, run on 2026-12-26).
 
 ![Load regulation](datasheet/load_regulation.png)
 
@@ -212,19 +263,22 @@ All at tt on the extracted core with the trim at code 4, made by `tools/datashee
 
 ![Power-up](datasheet/power_up.png)
 
+![Output noise at 10 µA and 2 mA](datasheet/noise.png)
+
+![VOUT against temperature](datasheet/vout_temperature.png)
+
+![VOUT against VIN](datasheet/line_regulation.png)
+
 ## Not met and not characterised
 
-- Supply rejection at 1 kHz and 2 mA reads 39.99 dB at ss_cold against the 40 dB limit. Centring
-  code 4 on 1.2 V raised VOUT there by about 6 mV, and at 1.62 V the rejection falls by about
-  0.008 dB per millivolt of VOUT. The fix is more OTA tail current at heavy load, which changes the
-  drawn OTA (`doc/notes/trim.rst`).
-- The stretch quiescent current of 3 µA is missed (3.21 µA at tt).
-- The aims that are missed stand in `signoff/pending`: undershoot of 70 mV (80 to 95 mV), supply
-  rejection of 44 dB at the slow corners (39.99 and 41.4 dB), OTA gain of 46 dB (39 to 41 dB), a
+- With 30 mismatch samples at ss_hot, two samples dip 100.5 and 108.1 mV on the 10 µA to 2 mA step,
+  against 100 mV; the corner itself dips 94.1 mV. Four attempts are in `doc/notes/undershoot.rst`.
+- The stretch quiescent current of 3 µA is missed (3.09 µA at tt, `doc/notes/quiescent_stretch.rst`).
+- The aims that are missed stand in `signoff/pending`: undershoot of 70 mV (80 to 94 mV), supply
+  rejection of 46 dB at the slow corners (43.3 and 44.9 dB), OTA gain of 46 dB (39 to 41 dB), a
   comparator threshold of twice its rest error (about 1.5 times at ff_hot), and the model's
-  agreement of 5 % (5.1 % to 5.6 % at tt and ss_cold).
-- Ground current at ff_hot with 2 mA meets its row with little to spare (9.77 µA against 10 µA).
-- The step back down from 2 mA overshoots by about 167 mV at tt, since the comparator only pulls
+  agreement of 5 % (4.6 % at tt, 5.4 % at ss_cold).
+- The step back down from 2 mA overshoots by about 138 mV at tt, since the comparator only pulls
   the gate down. The specification sets no limit on it.
 - The crossings of the ranges are characterised on the schematic only (`runs/crossings.md`).
 - The routes between the cells are not drawn, and the comparator, the divider with its trim and

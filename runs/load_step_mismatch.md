@@ -1,5 +1,8 @@
 # Load step with mismatch at ss_hot
 
+This record is of the design before the comparator's tail was steered to the OTA. Since then the
+row `undershoot_mismatch` runs 30 samples at ss_hot in CI (`doc/notes/undershoot.rst`).
+
 `signoff sim signoff/toula.toml load_step --corner ss_hot --samples 30 -j 8`, run once outside CI
 on 2026-12-25 on the extracted core (toula_bias, toula_ota, toula_pass and toula_miller from their
 layouts; the dip comparator, the divider with its trim at code 4 and the output capacitor from
