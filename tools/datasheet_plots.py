@@ -150,12 +150,13 @@ def new_figure(rows=1, columns=1, **options):
     return figure, axes
 
 
-def finish(figure, axes, xlabel, ylabel, title, name):
-    """Labels, grid and legend of a single-axes curve, then the file."""
+def finish(figure, axes, xlabel, ylabel, title, name, grid="major", legend_size=8, legend_loc="best"):
+    """Labels, grid and legend of a single-axes curve, then the file; legend_size None draws no legend."""
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.grid(True, which=grid, alpha=0.3)
+    if legend_size is not None:
+        axes.legend(fontsize=legend_size, loc=legend_loc)
     axes.set_title(title, fontsize=10)
     figure.tight_layout()
     save(figure, name)
@@ -187,14 +188,10 @@ def regulation(folders):
     figure, axes = new_figure()
     axes.semilogx(load[ramp], vout[ramp] * 1e3, color="tab:blue", label="along the ramp")
     axes.plot([10e-6, 2e-3], [light * 1e3, full * 1e3], "o", color="tab:red", markersize=4, label="settled")
-    axes.legend(fontsize=8)
     axes.xaxis.set_major_formatter(EngFormatter(unit="A"))
-    axes.set_xlabel("load current")
-    axes.set_ylabel("VOUT (mV)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title(f"Load regulation along a slow load ramp\nbench regulation, {CORNER_TEXT}", fontsize=10)
-    figure.tight_layout()
-    save(figure, "load_regulation.png")
+    finish(figure, axes, "load current", "VOUT (mV)",
+           f"Load regulation along a slow load ramp\nbench regulation, {CORNER_TEXT}", "load_regulation.png",
+           grid="both")
     return [f"VOUT {light:.4f} V at 10 uA, {full:.4f} V at 2 mA, {(light - full) * 1e3:.2f} mV apart"]
 
 
@@ -273,12 +270,9 @@ def supply_rejection(folders):
     for at, value in figures.items():
         axes.annotate(f"{value:.1f} dB", (at, value), textcoords="offset points", xytext=(6, 6), fontsize=8)
     axes.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
-    axes.set_xlabel("frequency")
-    axes.set_ylabel("supply rejection (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title(f"Supply rejection at 2 mA\nbench supply_rejection, {CORNER_TEXT}", fontsize=10)
-    figure.tight_layout()
-    save(figure, "supply_rejection.png")
+    finish(figure, axes, "frequency", "supply rejection (dB)",
+           f"Supply rejection at 2 mA\nbench supply_rejection, {CORNER_TEXT}", "supply_rejection.png",
+           grid="both", legend_size=None)
     worst = int(np.argmin(rejection))
     return [f"rejection {figures[1e3]:.1f} dB at 1 kHz, {figures[100e3]:.1f} dB at 100 kHz, "
             f"{rejection[0]:.1f} dB at {frequency[0]:g} Hz, least {rejection[worst]:.1f} dB at {frequency[worst]:.3g} Hz"]
@@ -305,13 +299,9 @@ def power_up(folders):
                      f"{(vout[peak] - final) * 1e3:.2f} mV above it, within 2 % from {settled * 1e6:.1f} us")
 
     axes.set_xlim(0, 60)
-    axes.set_xlabel("time (µs)")
-    axes.set_ylabel("voltage (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    axes.set_title(f"Power-up, 10 µs supply ramp, resistive load\nbench power_up, {CORNER_TEXT}", fontsize=10)
-    figure.tight_layout()
-    save(figure, "power_up.png")
+    finish(figure, axes, "time (µs)", "voltage (V)",
+           f"Power-up, 10 µs supply ramp, resistive load\nbench power_up, {CORNER_TEXT}", "power_up.png",
+           legend_loc="lower right")
     return lines
 
 
@@ -337,13 +327,9 @@ def noise(folders):
                      f"{spot[1e3] * 1e9:.1f} nV/rtHz at 1 kHz, {spot[10e3] * 1e9:.1f} nV/rtHz at 10 kHz")
 
     axes.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
-    axes.set_xlabel("frequency")
-    axes.set_ylabel("VOUT noise density (nV/√Hz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Output noise, divider thermal noise added back\nbench noise, {CORNER_TEXT}", fontsize=10)
-    figure.tight_layout()
-    save(figure, "noise.png")
+    finish(figure, axes, "frequency", "VOUT noise density (nV/√Hz)",
+           f"Output noise, divider thermal noise added back\nbench noise, {CORNER_TEXT}", "noise.png",
+           grid="both", legend_size=7, legend_loc="lower left")
     return lines
 
 

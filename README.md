@@ -56,8 +56,8 @@ VSS, TRIM0, TRIM1 and TRIM2.
 The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone on 2026-12-26, with the output trim at code 4 (commit c079376). The whole of CI took
-10.7 minutes on 8 cores, `signoff/toula.toml` 9.1 of them, and 38 minutes on 2 cores (the same
+clone on 2026-12-26, with the output trim at code 4 (commit eea3f0f). The whole of CI took
+6.7 minutes on 8 cores, `signoff/toula.toml` 5.7 of them, and 22.5 minutes on 2 cores (the same
 CI under `taskset -c 0,1`, on another clean clone of the same commit).
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
 their extracted layouts, the first three with their parallel fingers merged (Layout, below); the

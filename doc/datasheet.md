@@ -53,7 +53,7 @@ and temperature. The regulator needs a 0.6 V reference from outside, and the dom
 Min, typ and max are taken over the four sign-off corners: tt (27 °C, 1.8 V), ss_cold (-20 °C,
 1.62 V), ss_hot (85 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), the slow corners with high R and C and
 ff_hot with low. Typ is tt. Every figure comes from `signoff run signoff/toula.toml` as CI ran it on
-a clean clone on 2026-12-26 (commit c079376), with the trim at code 4. The bias, OTA, pass device and Miller
+a clean clone on 2026-12-26 (commit eea3f0f), with the trim at code 4. The bias, OTA, pass device and Miller
 capacitor are simulated from their extracted layouts, the dip comparator, divider and output
 capacitor from their schematics, with estimated loads on the routes between cells ("extracted
 core" below).
@@ -125,7 +125,7 @@ purpose: on a 10 µA to 2 mA step in 5 µs, HEAVY reaches 0.6 V 1.2 to 2.6 µs a
 starts (probe runs at the four corners on 2026-12-26), and it comes back more slowly after the
 load falls, since only its 45 nA sink discharges it.
 
-**Noise, temperature and supply.** At tt and code 4, from `make plots` on 2026-12-26 (`noise`,
+**Noise, temperature and supply.** At tt and code 4, from `make plots` on 2026-12-26 at commit eea3f0f (`noise`,
 `vout_temperature` and `line_regulation` benches, extracted core, VREF ideal in the last two):
 
 | Figure | 10 µA | 2 mA |
