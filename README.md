@@ -180,8 +180,9 @@ total is the supply current less the load's, as in `quiescent`.
 
 The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA's copy (28
 fingers against the diode's 16) and the comparator's tail (34 fingers) stop growing there. Above
-the detector's turn-over, 250 to 330 µA at tt, 30 of the comparator's fingers feed the OTA's tail
-and 2 carry nothing, so the OTA's tail grows from 1.85 to 3.55 µA with no more ground current.
+the detector's turn-over, 328 µA at tt and 193 to 585 µA over the locked corners in the CI run,
+30 of the comparator's fingers feed the OTA's tail and 2 carry nothing, so the OTA's tail grows
+from 1.85 to 3.55 µA with no more ground current.
 The pull-down itself carries under 0.3 nA at rest in these runs.
 
 ### Load transient
@@ -200,8 +201,7 @@ three are single `signoff sim` runs at tt on the extracted core, made on 2026-12
 at code 4. A step from 0.3 mA to 2 mA dips 17 to 25 mV over
 the corners; 0.3 mA is near the turn-over at tt and under it at ff_hot, so the same row also steps
 from 1 mA, above it at every corner and sample, which dips 5.8 to 8.9 mV (row
-`undershoot_from_heavy`; the 1 mA step was added after the run named under Results and its
-figures are from the clean-clone run made after the review of the change).
+`undershoot_from_heavy`, figures of the CI run named under Results).
 
 With 30 mismatch samples at ss_hot the undershoot spans 87.4 to 108.1 mV in the CI run, and two
 samples exceed 100 mV (row `undershoot_mismatch`, pending). The design before the steering read
