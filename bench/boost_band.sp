@@ -1,4 +1,4 @@
-TOULA dip comparator near its band: a slow 200 us load ramp
+TOULA dip comparator near its band: slow 200 us load ramps up and back down
 .include ../spice/toula.spice
 
 * regulator for the ramp
@@ -10,13 +10,16 @@ rsupply supply vin 1
 vrefsrc refsrc 0 pwl(0 0 10u 0.6)
 rref refsrc vref 20k
 
-* 10 uA once the supply is up, then a straight 200 us ramp to 2 mA
-iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 300u 2m 320u 2m)
+* 10 uA once the supply is up, then straight 200 us ramps to 2 mA and back to 10 uA
+iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 300u 2m 320u 2m 520u 10u 560u 10u)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
-tran 10n 320u
-meas tran vbn_v avg v(xdut.xcore.vbn) from=300u to=320u
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
+tran 10n 560u
+meas tran vbn_v avg v(xdut.xcore.vbn) from=540u to=560u
 if vbn_v > 0.3 & vbn_v < 0.65
   let vout = v(vout)
   linearize vout

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from toula.measure import (MeasureError, crossover, integrated_noise, middlebrook, overshoot, phase_margin, ripple, settling,
-                           undershoot)
+from toula.measure import (MeasureError, crossover, integrated_noise, middlebrook, overshoot, phase_margin, rise, ripple,
+                           settling, undershoot)
 
 FREQUENCY = np.logspace(0, 9, 2000)
 
@@ -200,6 +200,40 @@ def test_overshoot_of_a_flat_or_dead_output_fails(level):
     time = np.linspace(0, 50e-6, 5001)
     with pytest.raises(MeasureError, match="not regulating"):
         overshoot(time, np.full_like(time, level), 10e-6, 48e-6)
+
+
+# rise after a supply step
+
+def supply_rise_trace(height):
+    time = np.linspace(0, 50e-6, 50001)
+    vout = np.full_like(time, 1.199)
+    after = time >= 10e-6
+    vout[after] += height * (time[after] - 10e-6) / 1e-6 * np.exp(1 - (time[after] - 10e-6) / 1e-6)
+    return time, vout
+
+
+@pytest.mark.parametrize("height", [0.020, 0.150])
+def test_rise_known_height(height):
+    time, vout = supply_rise_trace(height)
+    assert rise(time, vout, 10e-6, 11e-6, 48e-6) == pytest.approx(height, rel=0.01)
+
+
+def test_rise_is_a_rise_not_a_drop():
+    time, vout = supply_rise_trace(-0.030)
+    assert rise(time, vout, 10e-6, 11e-6, 48e-6) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("level", [1.8, 0.0])
+def test_rise_of_a_flat_or_dead_output_fails(level):
+    time = np.linspace(0, 50e-6, 5001)
+    with pytest.raises(MeasureError, match="not regulating"):
+        rise(time, np.full_like(time, level), 10e-6, 11e-6, 48e-6)
+
+
+def test_rise_with_edges_out_of_order_fails():
+    time, vout = supply_rise_trace(0.02)
+    with pytest.raises(MeasureError, match="out of order"):
+        rise(time, vout, 11e-6, 10e-6, 48e-6)
 
 
 # ripple on a slow ramp

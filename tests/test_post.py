@@ -63,12 +63,115 @@ def test_load_step_post_refuses_an_edge_longer_than_the_gap(tmp_path):
         post.load_step(tmp_path)
 
 
-def test_boost_band_post_reads_a_known_ripple(tmp_path):
-    time = np.arange(0, 320e-6, 10e-9)
+def hump(time, start, height, width=2e-6):
+    inside = (time > start) & (time < start + width)
+    shape = np.zeros_like(time)
+    shape[inside] = height * np.sin(np.pi * (time[inside] - start) / width)
+    return shape
+
+
+def repeat_table(folder, settled, repeats, heavy_before=1.0, heavy_light=0.0):
+    """A settled dip and three repeated dips, with HEAVY high on every 2 mA plateau."""
+    time = np.linspace(0, 340e-6, 34001)
+    vout = np.full_like(time, 1.2) - hump(time, post.REPEAT_SETTLED[0], settled)
+    for (_, start, _), dip in zip(post.REPEAT_STEPS, repeats):
+        vout -= hump(time, start, dip)
+    heavy = np.full_like(time, heavy_light)
+    for start, stop in post.REPEAT_HEAVY_BEFORE:
+        heavy[(time >= start - 40e-6) & (time <= stop)] = heavy_before
+    write_table(folder / "load_step_repeat.txt", "time", {"x": time, "vout": vout, "heavy": heavy})
+
+
+@pytest.mark.parametrize("repeats, worst", [((0.060, 0.090, 0.070), 90.0), ((0.090, 0.060, 0.070), 90.0),
+                                            ((0.050, 0.055, 0.085), 85.0)])
+def test_load_step_repeat_post_reads_the_worst_repeat_and_its_excess(tmp_path, repeats, worst):
+    repeat_table(tmp_path, 0.080, repeats)
+    figures = post.load_step_repeat(tmp_path)
+    assert figures["settled_mv"] == pytest.approx(80.0, abs=0.2)
+    assert figures["undershoot_mv"] == pytest.approx(worst, abs=0.2)
+    assert figures["excess_mv"] == pytest.approx(worst - 80.0, abs=0.3)
+    assert figures["dip_after_2us_mv"] == pytest.approx(repeats[0] * 1e3, abs=0.2)
+    assert figures["dip_after_10us_mv"] == pytest.approx(repeats[2] * 1e3, abs=0.2)
+
+
+def test_load_step_repeat_post_refuses_a_detector_that_never_settled_heavy(tmp_path):
+    repeat_table(tmp_path, 0.080, (0.06, 0.07, 0.08), heavy_before=0.5)
+    with pytest.raises(MeasureError, match="not settled heavy"):
+        post.load_step_repeat(tmp_path)
+
+
+def test_load_step_repeat_post_refuses_a_detector_heavy_at_light_load(tmp_path):
+    repeat_table(tmp_path, 0.080, (0.06, 0.07, 0.08), heavy_light=0.5)
+    with pytest.raises(MeasureError, match="not settled light"):
+        post.load_step_repeat(tmp_path)
+
+
+def test_load_step_repeat_post_needs_its_table_and_a_regulating_output(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.load_step_repeat(tmp_path)
+    time = np.linspace(0, 340e-6, 3401)
+    write_table(tmp_path / "load_step_repeat.txt", "time",
+                {"x": time, "vout": np.full_like(time, 1.8), "heavy": np.zeros_like(time)})
+    with pytest.raises(MeasureError, match="not regulating"):
+        post.load_step_repeat(tmp_path)
+
+
+def line_table(folder, heights, low=1.62, high=1.98):
+    """VOUT dips on the supply falls and rises on the supply rises, by the heights given in the order of LINE_EDGES."""
+    time = np.linspace(0, 320e-6, 32001)
+    vin = np.full_like(time, high)
+    vout = np.full_like(time, 1.2)
+    for (name, start, stop, _, supply), height in zip(post.LINE_EDGES, heights):
+        level = low if supply == 1.62 else high
+        vin[time >= stop] = level
+        vout += hump(time, start, height if name.startswith("rise") else -height)
+    write_table(folder / "line_step.txt", "time", {"x": time, "vout": vout, "vin": vin})
+
+
+@pytest.mark.parametrize("heights", [(0.070, 0.150, 0.020, 0.030), (0.020, 0.030, 0.070, 0.150)])
+def test_line_step_post_reads_each_edge_and_the_worst(tmp_path, heights):
+    line_table(tmp_path, heights)
+    figures = post.line_step(tmp_path)
+    assert figures["fall_1us_mv"] == pytest.approx(heights[0] * 1e3, abs=0.2)
+    assert figures["rise_1us_mv"] == pytest.approx(heights[1] * 1e3, abs=0.2)
+    assert figures["fall_10us_mv"] == pytest.approx(heights[2] * 1e3, abs=0.2)
+    assert figures["rise_10us_mv"] == pytest.approx(heights[3] * 1e3, abs=0.2)
+    assert figures["fall_dip_mv"] == pytest.approx(70.0, abs=0.2)
+    assert figures["rise_mv"] == pytest.approx(150.0, abs=0.2)
+
+
+def test_line_step_post_refuses_a_supply_that_did_not_step(tmp_path):
+    line_table(tmp_path, (0.07, 0.15, 0.02, 0.03), low=1.8, high=1.8)
+    with pytest.raises(MeasureError, match="VIN reads"):
+        post.line_step(tmp_path)
+
+
+def test_line_step_post_needs_its_table(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        post.line_step(tmp_path)
+
+
+def test_stability_band_post_reads_its_own_table(tmp_path):
+    frequency = np.logspace(1, 8, 400)
+    write_loop(tmp_path, 1000 * np.sqrt(2) / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6)), frequency)
+    (tmp_path / "stability.txt").rename(tmp_path / "stability_band.txt")
+    figures = post.stability_band(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(45, abs=1.5)
+    (tmp_path / "stability_band.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.stability_band(tmp_path)
+
+
+@pytest.mark.parametrize("up, down", [(0.0008, 0.002), (0.002, 0.0008)])
+def test_boost_band_post_reads_a_known_ripple_on_each_ramp(tmp_path, up, down):
+    time = np.linspace(0, 560e-6, 56001)
     vout = 1.204 - 0.005 * np.clip((time - post.RAMP_START) / 200e-6, 0, 1)
-    vout += 0.0008 * np.sin(2 * np.pi * time / 0.3e-6)
-    write_table(tmp_path / "boost_band.txt", "time", {"x": time, "vout": vout})
-    assert post.boost_band(tmp_path)["ramp_ripple_mv"] == pytest.approx(1.6, rel=0.05)
+    vout += 0.005 * np.clip((time - post.RAMP_DOWN_START) / 200e-6, 0, 1)
+    ripple = np.where(time < 310e-6, up, down) * np.sin(2 * np.pi * time / 0.3e-6)
+    write_table(tmp_path / "boost_band.txt", "time", {"x": time, "vout": vout + ripple})
+    figures = post.boost_band(tmp_path)
+    assert figures["ramp_ripple_mv"] == pytest.approx(2 * up * 1e3, rel=0.05)
+    assert figures["ramp_down_ripple_mv"] == pytest.approx(2 * down * 1e3, rel=0.05)
 
 
 def test_main_prints_figures_and_fails_without_data(tmp_path, monkeypatch, capsys):

@@ -62,6 +62,22 @@ def undershoot(time, vout, edge_start, edge_stop, window_stop, reference=None, r
     return float(reference - after.min())
 
 
+def rise(time, vout, edge_start, edge_stop, window_stop, reference=None, reference_window=1e-6):
+    """Largest rise of VOUT above its level before an edge, from the edge's start to window_stop.
+
+    The level before the edge is the mean over reference_window ahead of edge_start unless given.
+    """
+    time, vout = _trace(time, vout, "vout")
+    if not edge_start < edge_stop < window_stop:
+        raise MeasureError(f"edge {edge_start:g} to {edge_stop:g} s and window end {window_stop:g} s are out of order")
+    if reference is None:
+        reference = plateau(time, vout, edge_start - reference_window, edge_start, "level before the edge")
+    check_regulated(reference, "VOUT before the edge")
+    _, after = _window(time, vout, edge_start, window_stop, "after the edge")
+    check_regulated(after[-1], "VOUT at the end of the window")
+    return float(after.max() - reference)
+
+
 def _final_level(time, vout, window_start, window_stop, final_window):
     """Mean of VOUT over the last final_window before window_stop, checked to be regulated."""
     if not window_start + final_window < window_stop:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, check_regulated, crossover, integrated_noise, middlebrook, overshoot, phase_margin,
-                      plateau, ripple, settling, undershoot)
+                      plateau, rise, ripple, settling, undershoot)
 from .waves import read_wrdata
 
 LOOP_NAMES = ("vf_re", "vf_im", "vr_re", "vr_im", "if_re", "if_im", "ir_re", "ir_im")
@@ -22,11 +22,30 @@ RISE_START = 100e-6
 FALL_START = 150e-6
 FALL_WINDOW_STOP = 200e-6
 
+# repeated steps, as in bench/load_step_repeat.sp: the reference step, then steps 2, 5 and 10 us
+# after a release, each window running to the next release
+REPEAT_NAMES = ("vout", "heavy")
+REPEAT_EDGE = 5e-6
+REPEAT_LEVEL = (95e-6, 100e-6)
+REPEAT_SETTLED = (100e-6, 155e-6)
+REPEAT_STEPS = ((2, 162e-6, 217e-6), (5, 227e-6, 282e-6), (10, 297e-6, 340e-6))
+REPEAT_HEAVY_BEFORE = ((150e-6, 155e-6), (212e-6, 217e-6), (277e-6, 282e-6))
+HEAVY_LIGHT_SHARE = 0.1
+HEAVY_FULL_SHARE = 0.9
+
+# supply steps, as in bench/line_step.sp: (name, edge start, edge stop, window stop, supply after)
+LINE_NAMES = ("vout", "vin")
+LINE_EDGES = (("fall_1us", 100e-6, 101e-6, 150e-6, 1.62), ("rise_1us", 150e-6, 151e-6, 200e-6, 1.98),
+              ("fall_10us", 200e-6, 210e-6, 260e-6, 1.62), ("rise_10us", 260e-6, 270e-6, 320e-6, 1.98))
+LINE_SUPPLY_TOLERANCE = 0.01
+
 # slow ramp, as in bench/boost_band.sp
 # The ramp starts at 100 us. Its first 10 us act as a small load step (VOUT dips about 12 mV
 # and recovers), which is the step response rather than ripple, so the window starts after it.
 RAMP_START = 110e-6
 RAMP_STOP = 300e-6
+RAMP_DOWN_START = 330e-6
+RAMP_DOWN_STOP = 520e-6
 RIPPLE_SPAN = 2e-6
 
 # trim code changes, as in bench/trim_change.sp and bench/trim_sweep.sp
@@ -51,6 +70,10 @@ def stability(folder, table="stability.txt"):
     return {"pm_deg": phase_margin(data["x"], loop), "crossover_khz": crossover(data["x"], loop) / 1e3}
 
 
+def stability_band(folder):
+    return stability(folder, "stability_band.txt")
+
+
 def load_step(folder):
     data = read_wrdata(folder / "load_step.txt", STEP_NAMES)
     edge = float(np.median(data["edge"]))
@@ -63,9 +86,56 @@ def load_step(folder):
     return {"undershoot_mv": dip * 1e3, "settle_us": settle * 1e6, "fall_overshoot_mv": rise * 1e3}
 
 
+def load_step_repeat(folder):
+    """Dips of steps that follow a release, below the settled 10 uA level, against the settled step's own.
+
+    The detector must read light before the reference step and heavy before every release, or the
+    run does not test what it claims to.
+    """
+    data = read_wrdata(folder / "load_step_repeat.txt", REPEAT_NAMES)
+    time, vout, heavy = data["x"], data["vout"], data["heavy"]
+    level = plateau(time, vout, *REPEAT_LEVEL, "VOUT at 10 uA before the reference step")
+    check_regulated(level, "VOUT at 10 uA before the reference step")
+    share = plateau(time, heavy, *REPEAT_LEVEL, "HEAVY before the reference step")
+    if share > HEAVY_LIGHT_SHARE:
+        raise MeasureError(f"HEAVY reads {share:.3f} of VIN at 10 uA: the detector has not settled light")
+    for start, stop in REPEAT_HEAVY_BEFORE:
+        share = plateau(time, heavy, start, stop, f"HEAVY before the release at {stop:g} s")
+        if share < HEAVY_FULL_SHARE:
+            raise MeasureError(f"HEAVY reads {share:.3f} of VIN before the release at {stop:g} s: not settled heavy")
+    start, stop = REPEAT_SETTLED
+    settled = undershoot(time, vout, start, start + REPEAT_EDGE, stop, reference=level)
+    figures = {"settled_mv": settled * 1e3}
+    for gap, start, stop in REPEAT_STEPS:
+        figures[f"dip_after_{gap}us_mv"] = undershoot(time, vout, start, start + REPEAT_EDGE, stop, reference=level) * 1e3
+    worst = max(figures[f"dip_after_{gap}us_mv"] for gap, _, _ in REPEAT_STEPS)
+    figures.update({"undershoot_mv": worst, "excess_mv": worst - figures["settled_mv"]})
+    return figures
+
+
+def line_step(folder):
+    """VOUT's dip on each supply fall and its rise on each supply rise, from its level before the edge."""
+    data = read_wrdata(folder / "line_step.txt", LINE_NAMES)
+    time, vout, vin = data["x"], data["vout"], data["vin"]
+    figures = {}
+    for name, start, stop, window_stop, supply in LINE_EDGES:
+        level = plateau(time, vin, window_stop - 1e-6, window_stop, f"VIN before {window_stop:g} s")
+        if abs(level - supply) > LINE_SUPPLY_TOLERANCE:
+            raise MeasureError(f"VIN reads {level:.3f} V before {window_stop:g} s, not {supply} V")
+        if name.startswith("fall"):
+            figures[f"{name}_mv"] = undershoot(time, vout, start, stop, window_stop) * 1e3
+        else:
+            figures[f"{name}_mv"] = rise(time, vout, start, stop, window_stop) * 1e3
+    figures["fall_dip_mv"] = max(figures["fall_1us_mv"], figures["fall_10us_mv"])
+    figures["rise_mv"] = max(figures["rise_1us_mv"], figures["rise_10us_mv"])
+    return figures
+
+
 def boost_band(folder):
     data = read_wrdata(folder / "boost_band.txt", RAMP_NAMES)
-    return {"ramp_ripple_mv": ripple(data["x"], data["vout"], RAMP_START, RAMP_STOP, RIPPLE_SPAN) * 1e3}
+    time, vout = data["x"], data["vout"]
+    return {"ramp_ripple_mv": ripple(time, vout, RAMP_START, RAMP_STOP, RIPPLE_SPAN) * 1e3,
+            "ramp_down_ripple_mv": ripple(time, vout, RAMP_DOWN_START, RAMP_DOWN_STOP, RIPPLE_SPAN) * 1e3}
 
 
 def boost_loop(folder):
@@ -179,7 +249,8 @@ def noise(folder):
     return {"noise_uv": total * 1e6, "noise_quiet_divider_uv": quiet * 1e6}
 
 
-BENCHES = {"stability": stability, "load_step": load_step, "boost_band": boost_band, "boost_loop": boost_loop,
+BENCHES = {"stability": stability, "stability_band": stability_band, "load_step": load_step, "load_step_repeat": load_step_repeat,
+           "line_step": line_step, "boost_band": boost_band, "boost_loop": boost_loop,
            "trim_change": trim_change, "trim_sweep": trim_sweep, "noise": noise}
 
 
