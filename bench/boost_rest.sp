@@ -14,6 +14,9 @@ iload vout 0 pwl(0 0 120u 0 125u 10u 200u 10u 220u 2m 300u 2m)
 
 .control
 save v(vout) v(xdut.xcore.vbn) @m.xdut.xcore.xboost.xmpd.msky130_fd_pr__nfet_01v8[id]
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 * 100 ns steps read the same figures as 20 ns at five corners, and with the comparator parked in
 * its band by 11, 13 and 15 mV of offset at tt they read its ringing (1.3, 9.2 and 17.4 mV) within
 * 1 %, in about 60 % of the time.

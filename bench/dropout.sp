@@ -14,6 +14,9 @@ iload vout 0 pwl(0 0 20u 0 25u 2m)
 
 .control
 save v(vout) v(vin) v(xdut.xcore.vbn)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 50n 400u
 meas tran vout_regulated avg v(vout) from=90u to=100u
 meas tran vbn_v avg v(xdut.xcore.vbn) from=90u to=100u

@@ -15,6 +15,9 @@ iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 105u 1m 160u 1m 165u 2m)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 20n 220u
 meas tran vout_light avg v(vout) from=80u to=100u
 meas tran vout_mid avg v(vout) from=140u to=160u

@@ -18,6 +18,9 @@ iload vout 0 pwl(0 0 20u 0 25u {iload})
 
 .control
 save v(vout) v(vin) v(xdut.xcore.vbn)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 250n 420u
 set run_plot = $curplot
 

@@ -17,6 +17,9 @@ vedge edge 0 {edge}
 
 .control
 save v(vout) v(edge) v(xdut.xcore.vbn)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 10n 200u
 meas tran vbn_v avg v(xdut.xcore.vbn) from=140u to=150u
 

@@ -12,6 +12,9 @@ iload vout 0 pwl(0 0 20u 0 25u 10u)
 
 .control
 save v(vout) v(xdut.xcore.gate)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 2u 30m 0 5u
 meas tran vout_100u find v(vout) at=100u
 meas tran vout_1m find v(vout) at=1m

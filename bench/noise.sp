@@ -8,7 +8,10 @@ vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 1
 vrefsrc refsrc 0 0.6
 rref refsrc vref 20k
-iload vout 0 {iload}
+* The load is a current source above about 0.2 V that does not pull VOUT below ground while the
+* supply is still down in the transient search, where an ideal source left the divider's
+* res_xhigh_po in a false state (VOUT 1.31 V at ss_cold). Its conductance at 1.2 V is a few pS.
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
 
 * thermal noise of the divider's poly bodies
 * ngspice turns a res_xhigh_po body, whose value follows its voltage, into a B source, and a
@@ -32,17 +35,18 @@ ibody_trim0 xdut.xcore.xdiv.tap1 0 dc 0 ac 0
 .control
 save v(vout) v(vin) v(xdut.xcore.vbn) v(xdut.fb) v(xdut.xcore.xdiv.top) v(xdut.xcore.xdiv.foot)
 + v(xdut.xcore.xdiv.tap2) v(xdut.xcore.xdiv.tap1) onoise_spectrum onoise_total
++ v(xdut.xcore.xboost.light) v(xdut.xcore.xboost.keep) v(xdut.xcore.xboost.arm_ota)
 
 * ngspice refuses .noise under KLU, so ask for Sparse in case an init file turns KLU on.
 option sparse
 
-* operating point search as in bench/supply_rejection.sp
+* operating point search and detector check as in bench/supply_rejection.sp
 option srcsteps=100
 option rshunt=1e12
 optran 0 0 1 100n 10u 0
 let searches = 0
 let usable = 0
-while searches < 3 & usable = 0
+while searches < 4 & usable = 0
   if searches = 1
     optran 1 0 1 100n 10u 0
   end
@@ -50,9 +54,18 @@ while searches < 3 & usable = 0
     option srcsteps=50
     optran 0 0 1 100n 10u 0
   end
+  if searches = 3
+    optran 0 0 0 100n 200u 20u
+  end
   op
   let vbn_v = v(xdut.xcore.vbn)
   let vout_v = v(vout)
+  let vin_v = v(vin)
+  let light_v = v(xdut.xcore.xboost.light)
+  let keep_v = v(xdut.xcore.xboost.keep)
+  let arm_v = v(xdut.xcore.xboost.arm_ota)
+  let light_state = light_v gt vin_v - 0.1 & keep_v gt 0.5 & arm_v lt 0.1
+  let heavy_state = light_v lt 0.1 & keep_v lt 0.1 & arm_v gt vin_v - 0.1
   set vbn_text = "$&vbn_v"
   set vout_text = "$&vout_v"
 
@@ -69,7 +82,7 @@ while searches < 3 & usable = 0
   set trim0_text = "$&trim0_ohm"
 
   let searches = searches + 1
-  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
+  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045 & (light_state | heavy_state)
     ac dec 20 10 10meg
     let rejection = -db(v(vout) / v(vin))
     if rejection[0] > 20

@@ -15,7 +15,11 @@ rload vout 0 {1.2 / iload}
 
 .control
 save v(vout) v(vin) v(xdut.xcore.vbn)
-tran 20n 200u
+* 1 TOhm from each node keeps the matrix regular, and the run starts from the zero state (uic),
+* as a real power-up does: with the shunts alone the divider's res_xhigh_po held a false state
+* at ss_hot_low_rc and 10 uA (notes/detector_repair.rst).
+option rshunt=1e12
+tran 20n 200u uic
 meas tran vout_60u find v(vout) at=60u
 meas tran vout_final avg v(vout) from=180u to=200u
 meas tran vout_peak max v(vout) from=0 to=200u

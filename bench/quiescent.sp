@@ -15,6 +15,9 @@ iload loadside 0 pwl(0 0 15u 0 20u {iload})
 
 .control
 save v(vout) v(xdut.xcore.vbn) i(vsupply) i(vloadsense)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 20n 120u
 * window from 50 us after the ramp
 meas tran supply_a avg i(vsupply) from=60u to=120u

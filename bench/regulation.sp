@@ -18,6 +18,9 @@ iload vout 0 pwl(0 0 20u 0 25u 10u 100u 10u 125u 15.55u 150u 24.18u 175u 37.61u 
 
 .control
 save v(vout) v(xdut.xcore.vbn) @iload[current]
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 * 250 ns steps read the same figures as 50 ns at five corners, in about half the time.
 tran 250n 450u
 meas tran vout_light avg v(vout) from=90u to=100u

@@ -8,7 +8,10 @@ vsupply supply 0 {vdd}
 rsupply supply vin 1
 vrefsrc refsrc 0 0.6
 rref refsrc vref 20k
-iload vout 0 {iload}
+* The load is a current source above about 0.2 V that does not pull VOUT below ground while the
+* supply is still down in the transient search, where an ideal source left the divider's
+* res_xhigh_po in a false state (VOUT 1.31 V at ss_cold). Its conductance at 1.2 V is a few pS.
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
 
 * the domain's own capacitance at VOUT, beside the 50 pF of toula_cout
 cextra vout 0 {cextra}
@@ -22,16 +25,19 @@ iprobe 0 fb dc 0 ac 0
 .nodeset v(vout)=1.2 v(fb)=0.6 v(inp)=0.6
 
 .control
-save v(vout) v(inp) v(fb) v(xdut.vbn) i(vprobe)
+save v(vout) v(vin) v(inp) v(fb) v(xdut.vbn) i(vprobe) v(xdut.xboost.light) v(xdut.xboost.keep) v(xdut.xboost.arm_ota)
 
 * The divider's voltage-dependent resistors lead ngspice astray now and then, at a different
 * sample for each way of searching: to a false operating point, or to one whose small-signal
 * matrix carries no loop gain at all (the OTA's tail does not follow INP). The first search steps
 * the sources alone, in 100 fixed steps, and the second is ngspice's own. The third ramps the
 * supplies over 20 us in a transient, as a power-up does; ff with high R and C at -20 C needed it,
-* and ss_cold at 2 mA once the overflow below was kept out. Its point is not quite the DC one
-* (VOUT 3 mV lower at ss_cold and 2 mA), so it is the last resort, and its runs print
-* "Transient op" in their logs.
+* and ss_cold at 2 mA once the overflow below was kept out. It is the last resort, and its runs
+* print "Transient op" in their logs. It runs 200 us so that the load detector's slow nodes settle
+* (a 100 us run once sat 3 mV of VOUT under the DC point at ss_cold and 2 mA).
+* A DC search that fails falls back on a 10 us transient, which leaves the detector part-way
+* through handing the comparator's fingers to the OTA at heavy load, so a point is used only with
+* the detector at rest in one of its two states.
 option srcsteps=100
 * The res_xhigh_po body's resistance falls with the voltage across it and turns negative near
 * 50 V across a 7 um trim unit, so a wild Newton step during the search can leave a node with no
@@ -46,15 +52,21 @@ while searches < 3 & usable = 0
     optran 1 0 1 100n 10u 0
   end
   if searches = 2
-    optran 0 0 0 100n 100u 20u
+    optran 0 0 0 100n 200u 20u
   end
   op
   let vbn_v = v(xdut.vbn)
   let vout_v = v(vout)
+  let vin_v = v(vin)
+  let light_v = v(xdut.xboost.light)
+  let keep_v = v(xdut.xboost.keep)
+  let arm_v = v(xdut.xboost.arm_ota)
+  let light_state = light_v gt vin_v - 0.1 & keep_v gt 0.5 & arm_v lt 0.1
+  let heavy_state = light_v lt 0.1 & keep_v lt 0.1 & arm_v gt vin_v - 0.1
   set vbn_text = "$&vbn_v"
   set vout_text = "$&vout_v"
   let searches = searches + 1
-  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045
+  if vbn_v > 0.3 & vbn_v < 0.65 & abs(vout_v - 1.2) < 0.045 & (light_state | heavy_state)
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0
     ac dec 40 0.01 1g

@@ -24,6 +24,9 @@ vlevel2 level2 0 pwl(0 1 170.004u 1 170.006u 0 250.004u 0 250.006u 1)
 .control
 save v(vout) v(xdut.fb) v(vref) v(level0) v(level1) v(level2) v(xdut.xcore.vbn)
 + @m.xdut.xcore.xboost.xmpd.msky130_fd_pr__nfet_01v8[id]
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 * 200 ns steps read the single steps' pull-down peaks within 0.1% of 50 ns steps (tt and ff_hot,
 * no load and 2 mA) and the jump's within 1% (no load), in under half the time; 50 ns read the
 * jump within 0.2% of 20 ns.

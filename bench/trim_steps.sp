@@ -26,6 +26,9 @@ vlevel2 level2 0 pwl(0 1 60.004u 1 60.006u 0 200.004u 0 200.006u 1)
 
 .control
 save v(vout) v(xdut.xcore.vbn)
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 * 400 ns steps read the smallest and largest steps within 0.01 mV of 100 ns steps (tt and ss_cold,
 * 15 us plateaus), in two thirds of the time; the figures are plateau means and the edges set their
 * own steps.

@@ -46,6 +46,9 @@ vlevel2 level2 0 pwl(0 1 50.004u 1 50.006u 0 190.004u 0 190.006u 1 210.004u 1 21
 .control
 save v(vout) v(xdut.fb) v(vref) v(level0) v(level1) v(level2) v(xdut.xcore.vbn)
 + @m.xdut.xcore.xboost.xmpd.msky130_fd_pr__nfet_01v8[id]
+* 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+* off its false states in two mismatch samples (notes/detector_repair.rst).
+option rshunt=1e12
 tran 50n 1180u
 meas tran vbn_v avg v(xdut.xcore.vbn) from=1170u to=1180u
 

@@ -29,6 +29,9 @@ let index = 0
 * one at 180 us, at -20 C and 85 C and at either load.
 foreach celsius -20 -5 10 27 40 55 70 85
   option temp=$celsius
+  * 1 TOhm from each node keeps the matrix regular, which took the divider's res_xhigh_po
+  * off its false states in two mismatch samples (notes/detector_repair.rst).
+  option rshunt=1e12
   tran 100n 90u
   meas tran vout_mean avg v(vout) from=80u to=90u
   meas tran vbn_mean avg v(xdut.xcore.vbn) from=80u to=90u
