@@ -14,8 +14,9 @@ plan from its sizes and ran about 330 short ngspice cases on it. R21 to R25 come
 of the plan's output trim, macro and integration limits, held by one reviewer with only the
 specification, the changed plan, the README of the built design and the built divider's netlist,
 who worked the cases by hand with no simulation. S1 to S5 come from the review of the steering of
-the comparator's tail to the OTA, held the same way. Findings are worked through again when the
-architecture changes.
+the comparator's tail to the OTA, held the same way. R26 to R34, D1 to D3 and B3 to B5 come with the
+repair of the load detector, in a section of their own below. Findings are worked through again
+when the architecture changes.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +311,7 @@ The fixes are in the built design, and the runs named below were made on it.
      - The pull-down's source opens through a switch (MPS, gate LIGHT) above the turn-over, so
        the comparator cannot act there. A switch that held Z at VSS was tried first and drew 7 uA
        through the FB units, which then conduct from the tail into Z (``notes/steering.rst``).
+       The detector repair removed the switch and keeps 12 fingers fixed instead (R31, D1).
      - rows ``boost_rest_current`` and ``boost_rest_current_mismatch`` (their 2 mA plateau is
        above the turn-over at every corner)
    * - S2
@@ -322,7 +324,8 @@ The fixes are in the built design, and the runs named below were made on it.
        on 2026-12-26, not in CI); in the sample that dips deepest at ss_hot it rises 1.3 us after
        the bottom. The switches are not
        break-before-make; both tails share current for the microsecond or two while LIGHT falls,
-       after the dip.
+       after the dip. The detector repair removed the 0.2 pF; the fingers now start to move about
+       10 us after the detector turns heavy (B3).
      - rows ``undershoot`` at every corner and ``undershoot_mismatch`` (30 samples at ss_hot)
    * - S3
      - Detector range. One small replica and one sink spread the turn-over from about 50 to
@@ -331,7 +334,8 @@ The fixes are in the built design, and the runs named below were made on it.
      - Replica 0.84/0.5 um (about 9 mV sigma) against a 45 nA sink. On a slow ramp up the
        turn-over reads 193 to 585 uA over the corners and 151 to 809 uA over 30 samples at ss_cold
        and ff_hot in the CI run of 2026-12-26; HEAVY is above 0.99 of VIN at 2 mA. No hysteresis
-       was added (S4).
+       was added (S4). The repair widened the replica to 2.2 um against the same sink, with a
+       second 45 nA for hysteresis (R26).
      - rows ``steer_turn_over``, ``steer_turn_over_mismatch``, ``steer_light`` and ``steer_full``
        (``steering``)
    * - S4
@@ -339,17 +343,17 @@ The fixes are in the built design, and the runs named below were made on it.
        near the turn-over is close to one, and a run that starts at its operating point would not
        show it ring.
      - medium
-     - None. Runs at tt and ss_hot that stepped the load by 5 % either side of the turn-over with
-       1 us edges, and the supply by 10 mV, show no ringing; VOUT moves by up to 1.0 mV over tens of
-       microseconds as HEAVY settles, since the detector's node is slow half-way (probe runs, not
-       in CI).
+     - None at first. Runs at tt and ss_hot that stepped the load by 5 % either side of the
+       turn-over with 1 us edges, and the supply by 10 mV, show no ringing; VOUT moves by up to
+       1.0 mV over tens of microseconds as HEAVY settles, since the detector's node is slow
+       half-way (probe runs, not in CI). The repair gave the detector hysteresis (R28).
      - row ``ramp_ripple`` (the 200 us ramp crosses the turn-over); ``steering``
    * - S5
      - Comparator in its band at heavy load, with a small tail, in the 0.3 to 2 mA step.
      - low
      - With S1's switch the comparator cannot pull down above the turn-over. The step from
        0.3 mA dips 17 to 25 mV, and the step from 1 mA, where the loop acts alone at every corner,
-       5.8 to 8.9 mV.
+       5.8 to 8.9 mV. Since the repair the comparator is armed there with 12 fingers.
      - row ``undershoot_from_heavy`` (``load_step_heavy`` from 0.3 mA and from 1 mA, which is
        above the turn-over at every corner and sample)
 
@@ -358,3 +362,159 @@ ss_cold (about 45 mV above saturation), the detector's state at 10 uA and at pow
 sets it, so nothing latches), the ground current at ff_hot, leakage of the open fingers and
 switches at 85 C, and the gain in supply rejection (about 4 dB from gm1). Not checked by the
 reviewer: CI time, the redrawn OTA's parasitics, the model and noise.
+
+Review of the load detector repair
+----------------------------------
+
+Runs on the steered design (extracted core, code 4, ``signoff sim`` on 2026-12-26, against the
+tree before the steering) found R26 to R30, and the plan gained a section on the load detector and
+the tail steering. One reviewer who had only the specification, the changed plan, the built
+comparator's netlist and the datasheet worked cases through the planned repair by hand (R31 to
+R33); R34 was found by runs after that review. The repair was then built, and a second reviewer who
+had only the specification, the plan and a note of the built change with its sizes and first
+figures worked cases through it by hand and with short ngspice runs of single kit devices and of
+the detector's own devices, with no run of the whole regulator (D1 to D3). B3 to B5 were found
+while building the repair (``notes/detector_repair.rst``). The figures named "CI run" are from
+the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 27 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R26
+     - Step soon after a release. 2 mA held, released to 10 uA in 5 us, then 10 uA to 2 mA in 5 us
+       starting 5 us later: 117.8 mV at ss_cold against 80.0 mV from a settled load, because HEAVY,
+       discharged by 45 nA alone, still read heavy.
+     - high
+     - The 0.2 pF on HEAVY is gone and the detector is a current comparator with hysteresis:
+       HEAVY falls within about a microsecond once the replica drops under 45 nA, and KEEP gives
+       the comparator its fingers back within nanoseconds of LIGHT. Repeated steps dip
+       75.7 to 89.7 mV over the corners in the CI run, less than the settled steps.
+     - rows ``undershoot_repeat``, ``undershoot_repeat_excess`` (every corner) and
+       ``undershoot_repeat_excess_mismatch`` (30 samples at ss_cold and ss_hot); planted fault
+       ``detector_slow_arm.patch``
+   * - R27
+     - Supply falling under load. VIN from 1.98 V to 1.62 V in 1 us at 2 mA dipped 193 to
+       241.5 mV, because the pull-down's source was open above the turn-over.
+     - high
+     - The pull-down's source switch is gone, so the comparator is armed at every load, with 12
+       of its 34 fingers at heavy load (R31). The fall dips 50.1 to 79.0 mV at 10 uA and 2 mA over the five corners in the CI run.
+     - row ``line_step_dip`` at 10 uA and 2 mA, every corner (``line_step``)
+   * - R28
+     - Stability in the turn-over. The stability bench's operating point at 450 uA at ff_hot read a
+       loop gain of +353 at DC, an equilibrium that the circuit does not settle to.
+     - medium
+     - Hysteresis: in its band the detector rests in one of two states with its switches at the
+       rails, so the loop is the plain loop in either. ``stability_band`` measures the turn-over
+       in the same run, holds the load at 0.7 and 0.85 times it from both sides and at 1.25 times
+       it from below for 260 us, checks that the detector is still, and measures the loop at an
+       operating point that must match the held state and VOUT. The margin reads 89.3 to 98.0 degrees in the CI run.
+     - rows ``phase_margin_band`` and ``phase_margin_band_high``
+   * - R29
+     - Step from no load. 0 to 2 mA in 5 us dips 211 to 244 mV, outside the specified range, and
+       the datasheet did not say so.
+     - low
+     - The datasheet states the dip from no load and the minimum load of the undershoot row.
+     - datasheet; ``load_step_light`` printed
+   * - R30
+     - An ideal current-source load present from t = 0 pulls VOUT below ground through the divider
+       while the supply is down, and the kit's res_xhigh_po model can then hold a false state for
+       the whole run.
+     - low
+     - The datasheet says how to simulate TOULA. The benches start current loads after the
+       supply, and the operating-point searches that power up in a transient use a load of
+       iload x tanh(VOUT / 0.1 V), which draws nothing near ground (B5).
+     - datasheet; ``supply_rejection``, ``stability``, ``stability_band``
+   * - R31
+     - Armed pull-down with the heavy-load tail. With two fixed fingers the trip grows to 25 to
+       36 mV and Z drives about 1 uA, too little for a supply fall.
+     - high
+     - 12 fixed fingers, 22 steered and none shed (B4 took it from the planned 10). Supply
+       rejection at ss_cold 42.6 dB in the CI run; ground current at 2 mA at ff_hot 9.50 uA.
+     - rows ``supply_rejection``, ``ground_current``, ``boost_rest_current_mismatch`` (2 mA,
+       ff_hot), ``line_step_dip``
+   * - R32
+     - Mid-load rows can miss the band, which is only a factor of about 1.5 in load wide, and the
+       detector takes tens of microseconds to settle there.
+     - medium
+     - The points come from the turn-over measured in the same run, each held 260 us with the
+       detector checked still, and approached from below and from above (R28).
+     - rows ``phase_margin_band`` and ``phase_margin_band_high``
+   * - R33
+     - The repeated-step bench can pass falsely with a short dwell, and a 100 mV row with mismatch
+       fails whatever the detector does, since settled steps alone come near it at ss_hot.
+     - medium
+     - 2 mA is held 50 us before each release, and the post script refuses a run whose detector
+       does not read light before the settled step and heavy before each release. The mismatch
+       row holds each sample's worst repeated dip against its own settled dip (5 mV).
+     - rows ``undershoot_repeat_excess`` and ``undershoot_repeat_excess_mismatch``; tests of the
+       post script with an unsettled detector
+   * - R34
+     - Power-up overshoot at the fast corner: 229 mV into 10 uA at ff_hot, none elsewhere.
+     - medium
+     - Not mended; the repair does not raise it (229.9 mV in the CI run). It is printed at every
+       corner and load, and an aim of 100 mV stands in the pending list.
+     - ``power_up`` overshoot printed; pending ``power_up_overshoot_aim``
+   * - D1
+     - Pull-down at rest at 2 mA at ff_hot with mismatch. With 10 fixed fingers the comparator's
+       tail node and Z rise by about 57 mV at heavy load and the pull-down's leakage triples; the
+       reviewer put the 3-sigma sample at 35 to 55 nA against 50 nA, and noted that the largest of
+       30 samples sits near 2 sigma.
+     - medium
+     - Seen in a trial before the review came back (53.9 nA, B4). 12 fixed fingers: the largest
+       of 30 samples read 42.2 nA in a trial, 36 nA for the log-normal 3-sigma point of the same
+       draws, and 37.4 nA in the CI run. A clamp on Z was not tried.
+     - row ``boost_rest_current_mismatch`` at 2 mA at ff_hot
+   * - D2
+     - KEEP's high level is LIGHT less an nfet threshold, 0.92 V at ss_cold, so a narrow
+       comparator-side switch would lose the tail a few microseconds into a step.
+     - low
+     - MSC is 4 um wide, which the reviewer puts at 7.9 us after LIGHT falls at ss_cold before it
+       starts to pinch, after the dip's bottom. No change.
+     - row ``undershoot_repeat_excess_mismatch`` at ss_cold, whose settled steps dip 70.6 to 91.7 mV
+       over 30 samples in the CI run
+   * - D3
+     - On a slow ramp down the hand-back is immediate, so the OTA's tail steps down and VOUT takes
+       a kick that no row saw, since the ramp ran up only.
+     - low
+     - Measured at 1.7 to 4.3 mV in a trial. The hand-back stays fast, because repeated steps need
+       it; the ramp bench now also ramps down, and the kick is held to 10 mV with no ringing.
+     - row ``ramp_down_ripple`` (``boost_band``)
+   * - B3
+     - An abrupt move of the steered fingers steps the OTA's tail and Z: 2.0 to 8.0 mV of ramp
+       ripple against 1 mV.
+     - high
+     - KEEP and ARM_OTA move the fingers over about 20 us, starting about 10 us after the detector
+       turns heavy (0.02 to 0.05 mV in the CI run).
+     - row ``ramp_ripple``
+   * - B4
+     - With 10 fixed fingers the pull-down rested at up to 53.9 nA at 2 mA at ff_hot with 30
+       samples.
+     - high
+     - 12 fixed fingers (D1).
+     - row ``boost_rest_current_mismatch``
+   * - B5
+     - Operating-point searches at 2 mA: the DC searches stopped on false points and the transient
+       search ended on the false state of R30; ngspice's 10 us fallback left the detector's slow
+       nodes part-way.
+     - high
+     - tanh load, a 200 us transient search, and a check that the detector rests in one of its
+       states before a point is used.
+     - rows ``supply_rejection``, ``phase_margin`` and the other stability rows
+
+Checked and found sound by the second reviewer: the hysteresis is regenerative at every corner
+(heavy at 73.5 to 129 nA of replica current, light at 31.4 to 58.5 nA, 44 to 53 mV at GATE) and
+LIGHT trips with HEAVY at 0.50 to 0.62 V where the replica is still saturated; the detector arms
+within about a microsecond at every corner; the thresholds stay in range with 3-sigma mismatch of
+the replica; the steering and the loop cannot form a limit cycle, since the hysteresis at GATE is
+ten times what the steering moves; the loop's margin during the hand-over lies between the two
+states' margins; power-up at no load meets its row even with an overshoot to VIN at ff_hot; and
+the pull-down has headroom at 2 mA at ss_cold. Not checked by the reviewer: the absolute rest
+current and offset of the comparator, the extracted capacitance of the new nodes, the cause of the
+power-up overshoot at ff_hot, any dip after a supply rise, ``trim_change`` with the comparator
+armed at heavy load, and CI time.

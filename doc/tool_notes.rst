@@ -53,3 +53,19 @@ Facts about the tools met while building the first cut, beyond those the team al
 - ``.noise`` with KLU is refused, and a ``save`` list without the noise vectors makes it stop with
   a misleading convergence message. The res_xhigh_po body is a B source, which makes no noise, so
   the divider's thermal noise is added back by the noise bench.
+- In a control block, ``>`` and ``<`` inside ``let`` are read as output redirection ("ambiguous
+  output redirect"); ``gt`` and ``lt`` compare there. Inside ``if`` the symbols work.
+- ``optran``'s transient reads each time-dependent source at time zero for its whole length, so a
+  supply written as ``pwl(0 0 10u 1.8)`` stays at 0 V there (VOUT read 0 V), while ``op`` takes
+  the source's ``dc`` value. A bench that searches by transient gives such sources their final
+  value at time zero, or a plain ``dc`` value.
+- ``let`` makes its vector in the current plot, and ``op``, ``ac`` and ``reset`` change that
+  plot, so loop counters of a search loop are made after ``setplot const``. Shell variables made
+  with ``set`` survive ``reset``.
+- A transient from zero with ``uic`` starts every source at its time-zero value; without it the
+  initial operating point takes each source's ``dc`` value where one is given (ngspice notes "dc
+  value used for op instead of transient time=0 value").
+- signoff gives ngspice a start-up file of its own (``set ngbehavior=hsa``, ``num_threads=1`` and
+  others) through ``SPICE_USERINIT_DIR``. A run folder's ``run.sp`` started by hand without it can
+  reach another operating point; set ``SPICE_USERINIT_DIR`` to the ``spice`` folder of the signoff
+  run first.

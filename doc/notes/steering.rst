@@ -84,6 +84,10 @@ sigma is known to about 25 %, so part or all of the difference may be those draw
 reads the spread holds (VOUT within 1.2 V +/- 45 mV, error after trim at most 7.05 mV, no die
 clipped); a run with several hundred samples would settle it and was not made.
 
+The repair of the load detector added devices to the comparator, and the draws changed again: the
+sign-off run of the repair reads 1.1862 to 1.2126 V over the same rows, and the production trim's
+dies 1.190 to 1.208 V at code 4 (codes 2 to 6), narrower than either design above.
+
 Benches that gave no figure in the first sign-off run
 -----------------------------------------------------
 

@@ -20,11 +20,14 @@ would have to fall about 90 mV while the OTA has only a few microamps to move it
 Its tail is a copy of the replica current, so it is fast whenever there is load, and a 26 nA bleed
 holds it off at rest. Cff across the upper divider string speeds the loop's answer to the dip.
 
-At a steady heavy load the comparator's tail buys nothing, while the OTA's tail sets the crossover
-and with it the supply rejection. A small pfet replica in the L = 0.5 µm bin, against a 45 nA sink,
-detects loads above a few hundred microamps (HEAVY), and 30 of the comparator's 34 tail fingers
-then feed the OTA's tail, 2 are shed, and the pull-down's source opens. HEAVY is slowed by 0.2 pF,
-so it moves microseconds after the dip of a step from light load has passed its bottom.
+At a steady heavy load most of the comparator's tail buys nothing, while the OTA's tail sets the
+crossover and with it the supply rejection. A small pfet replica of the pass device in the
+L = 0.5 µm bin, against a 45 nA sink from VBN, detects the load. The detector has hysteresis: it
+turns heavy when the replica carries about 90 nA and light again below about 45 nA, near 390 µA and
+200 µA of load at tt. At heavy load 22 of the comparator's 34 tail fingers move to the OTA's tail
+over about 20 µs, and 12 stay, so the comparator is still armed for a falling supply. When the
+load falls below the lower threshold the fingers come back within about a microsecond, ready for
+the next step from light load.
 
 A 3-bit output trim, set once at production test, takes out the spread that the reference, the
 divider and the loop's offset leave. TRIM2 to TRIM0, static levels from a register in the always-on
@@ -72,64 +75,90 @@ fixed-seed samples at each corner named.
 |---|---|---|---|---|---|
 | regulates_typical | ≤ 45 mV | 3.04 mV | | function | met |
 | regulates | ≤ 45 mV | 3.04 mV | 4.99 mV, ss_hot_low_rc | function | met |
-| output_low | ≥ 1.155 V | 1.1970 V | 1.1961 V, ss_cold | regulation | met |
+| output_low | ≥ 1.155 V | 1.1966 V | 1.1957 V, ss_cold | regulation | met |
 | output_high | ≤ 1.245 V | 1.2030 V | 1.2050 V, ss_hot_low_rc | regulation | met |
-| output_low_mismatch | ≥ 1.155 V | | 1.1882 V, ss_cold | regulation | met |
-| output_high_mismatch | ≤ 1.245 V | | 1.2208 V, ss_hot | regulation | met |
-| load_regulation | ≤ 10 mV | 5.20 mV | 6.10 mV, ss_hot | regulation | met |
+| output_low_mismatch | ≥ 1.155 V | | 1.1862 V, ss_cold | regulation | met |
+| output_high_mismatch | ≤ 1.245 V | | 1.2126 V, ss_hot | regulation | met |
+| load_regulation | ≤ 10 mV | 5.49 mV | 6.23 mV, ss_hot | regulation | met |
 | quiescent_current | ≤ 6 µA | 3.09 µA | | quiescent | met |
 | quiescent_current_stretch | ≤ 3 µA | 3.09 µA | | quiescent | missed (stretch) |
-| phase_margin, 10 µA and 2 mA | ≥ 45° | 72.6°, 91.8° | 65.7°, ff_hot, 10 µA | stability | met |
-| undershoot | ≤ 100 mV | 80.2 mV | 94.1 mV, ss_hot | load_step | met |
-| settling | ≤ 10 µs | 0.16 µs | 0.72 µs, ss_hot | load_step | met |
-| supply_rejection | ≥ 40 dB | 46.6 dB | 43.3 dB, ss_cold | supply_rejection | met |
-| power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 2 mA | power_up | met |
+| phase_margin, 10 µA and 2 mA | ≥ 45° | 72.6°, 92.6° | 65.7°, ff_hot, 10 µA | stability | met |
+| undershoot | ≤ 100 mV | 80.0 mV | 93.9 mV, ss_hot | load_step | met |
+| settling | ≤ 10 µs | 0.37 µs | 1.19 µs, ss_hot | load_step | met |
+| supply_rejection | ≥ 40 dB | 45.7 dB | 42.6 dB, ss_cold | supply_rejection | met |
+| power_up, 10 µA and 2 mA | ≤ 2 % | 0 % | 0.002 %, ss_cold, 10 µA | power_up | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | 1.000 | bias_startup | met |
-| model_undershoot | ≤ 15 % | 4.60 % | | model | met |
-| model_undershoot_level (own) | ≤ 100 mV | 76.5 mV | 93.9 mV, ss_hot | model | met |
-| dropout_stretch (ss_cold) | ≤ 250 mV | | 71.1 mV, ss_cold | dropout | met (stretch) |
+| model_undershoot | ≤ 15 % | 4.61 % | | model | met |
+| model_undershoot_level (own) | ≤ 100 mV | 76.3 mV | 93.8 mV, ss_hot | model | met |
+| dropout_stretch (ss_cold) | ≤ 250 mV | | 71.7 mV, ss_cold | dropout | met (stretch) |
 | phase_margin_no_load (own) | ≥ 45° | 58.7° | 57.8°, ff_hot | stability | met |
 | phase_margin_no_load_mismatch (own) | ≥ 45° | | 55.9°, ff_hot | stability | met |
 | phase_margin_light, 2 µA (own) | ≥ 45° | 58.3° | 57.1°, ff_hot | stability | met |
-| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 56.6°, 5 µA | stability at ss_hot_low_rc | met |
+| phase_margin_crossing, 5 and 10 µA (own) | ≥ 45° | | 56.7°, 5 µA | stability at ss_hot_low_rc | met |
 | phase_margin_extra_cap, 50 pF more, no load to 2 mA (own) | ≥ 45° | 46.7° | 46.7°, tt, no load | stability | met |
-| phase_margin_extra_cap_mismatch, 50 pF more, no load (own) | ≥ 45° | | 45.6°, tt | stability | met |
-| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.64 µA, 6.55 µA | 9.29 µA, ff_hot, 10 µA | quiescent | met |
+| phase_margin_extra_cap_mismatch, 50 pF more, no load (own) | ≥ 45° | | 45.2°, tt | stability | met |
+| phase_margin_band, 0.7 and 0.85 of the turn-over, from below and above (own) | ≥ 45° | 90.9° to 96.0° | 89.3°, ff_hot, heavy | stability_band | met |
+| phase_margin_band_high, 1.25 of the turn-over (own) | ≥ 45° | 91.8° | 89.9°, ff_hot | stability_band | met |
+| ground_current, 10 µA and 2 mA (own) | ≤ 10 µA | 6.64 µA, 6.68 µA | 9.50 µA, ff_hot, 2 mA | quiescent | met |
 | startup_leg (own) | ≤ 5 nA | 0.001 nA | 0.008 nA, ff_hot | bias_startup | met |
 | boost_rest_current (own) | ≤ 50 nA | 0.30 nA | 16.7 nA, ff_hot | boost_rest | met |
-| boost_rest_current_mismatch (own) | ≤ 50 nA | | 22.9 nA, ff_hot | boost_rest | met |
-| boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0 mV | 0.002 mV | boost_rest | met |
-| ramp_ripple (own) | ≤ 1 mV | 0.18 mV | 0.35 mV, ff_hot | boost_band | met |
+| boost_rest_current_mismatch (own) | ≤ 50 nA | | 37.4 nA, ff_hot | boost_rest | met |
+| boost_rest_ripple and its mismatch row (own) | ≤ 1 mV | 0.001 mV | 0.002 mV | boost_rest | met |
+| ramp_ripple, 10 µA to 2 mA in 200 µs (own) | ≤ 1 mV | 0.04 mV | 0.05 mV, ss_hot_low_rc | boost_band | met |
+| ramp_down_ripple, 2 mA to 10 µA in 200 µs (own) | ≤ 10 mV | 2.73 mV | 4.28 mV, ff_hot | boost_band | met |
 | comparator_trip (own) | ≥ 5 mV | 13.0 mV | 11.6 mV, ff_hot | boost_trip | met |
-| undershoot_mismatch, ss_hot (own) | ≤ 100 mV | | 108.1 mV | load_step | missed, pending |
-| undershoot_from_heavy, from 0.3 mA and from 1 mA to 2 mA (own) | ≤ 100 mV | 19.2 mV, 6.6 mV | 25.4 mV, ss_hot, from 0.3 mA | load_step_heavy | met |
-| steer_turn_over (own) | 50 to 1200 µA | 328 µA | 193 µA, ss_cold; 585 µA, ff_hot | steering | met |
-| steer_turn_over_mismatch, ss_cold and ff_hot (own) | 50 to 1200 µA | | 151 µA; 809 µA | steering | met |
-| steer_light and steer_full, HEAVY over VIN at 10 µA and 2 mA (own) | ≤ 0.1, ≥ 0.9 | 0.0005, 0.996 | 0.0014, ss_cold; 0.993, ff_hot | steering | met |
+| undershoot_mismatch, ss_hot (own) | ≤ 100 mV | | 104.4 mV | load_step | missed, pending |
+| undershoot_repeat, 2, 5 and 10 µs after a release (own) | ≤ 100 mV | 78.4 mV | 89.7 mV, ss_hot | load_step_repeat | met |
+| undershoot_repeat_excess, over the settled step (own) | ≤ 5 mV | -1.7 mV | -0.4 mV, ss_hot_low_rc | load_step_repeat | met |
+| undershoot_repeat_excess_mismatch, ss_cold and ss_hot (own) | ≤ 5 mV | | -2.4 mV, ss_cold | load_step_repeat | met |
+| line_step_dip, 1.98 V to 1.62 V in 1 µs and 10 µs, 10 µA and 2 mA (own) | ≤ 100 mV | 67.7 mV, 59.8 mV | 79.0 mV, ss_hot, 10 µA | line_step | met |
+| undershoot_from_heavy, from 0.3 mA and from 1 mA to 2 mA (own) | ≤ 100 mV | 16.7 mV, 7.3 mV | 24.1 mV, ss_hot_low_rc, from 0.3 mA | load_step_heavy | met |
+| steer_turn_over (own) | 50 to 1200 µA | 387 µA | 222 µA, ss_cold; 692 µA, ff_hot | steering | met |
+| steer_turn_over_mismatch, ss_cold and ff_hot (own) | 50 to 1200 µA | | 134 µA; 783 µA | steering | met |
+| steer_light and steer_full, HEAVY over VIN at 10 µA and 2 mA (own) | ≤ 0.1, ≥ 0.9 | 0.0002, 0.998 | 0.0007, ss_cold; 0.996, ff_hot | steering | met |
 | pass_leakage, ff_hot (own) | ≤ 0.5 µA | | 0.075 µA | pass_dc | met |
 | trim_step_smallest (own) | ≥ 4 mV | 4.52 mV | 4.45 mV, ss_hot_low_rc | trim_steps | met |
 | trim_step_largest (own) | ≤ 6 mV | 5.08 mV | 5.16 mV, ss_hot_low_rc | trim_steps | met |
-| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.41 mV, ff_hot; 5.43 mV, ff_hot | trim_steps | met |
+| trim_step_smallest_mismatch and _largest_mismatch (own) | 4 to 6 mV | | 4.33 mV, ff_hot; 5.29 mV, ff_hot | trim_steps | met |
 | trim_step_smallest_temperature and _largest_temperature, tt at -20 and 85 °C (own) | 4 to 6 mV | | 4.50 mV, 85 °C; 5.10 mV, 85 °C | trim_steps | met |
-| trim_error, 30 dies a corner (own) | ≤ 12 mV | | 7.05 mV, ff_hot | trim | met |
+| trim_error, 30 dies a corner (own) | ≤ 12 mV | | 6.31 mV, ff_hot | trim | met |
 | trim_clipped, 30 dies a corner (own) | 0 | 0 | 0 | trim | met |
 | phase_margin_trim_ends, codes 0 and 7, no load and 10 µA (own) | ≥ 45° | 57.9° | 57.0°, ff_hot, code 0, no load | stability | met |
 | trim_change_pull (own) | ≤ 50 nA | 0.35 nA | 18.2 nA, ff_hot, no load | trim_change | met |
-| trim_change_pull_mismatch, ff_hot (own) | ≤ 50 nA | | 27.5 nA, no load | trim_change | met |
+| trim_change_pull_mismatch, ff_hot (own) | ≤ 50 nA | | 43.5 nA, 2 mA | trim_change | met |
 | trim_change_settle (own) | ≤ 10 µs | 0 µs | 0 µs | trim_change | met |
 
 The run ends SIGNOFF OPEN: every row of the specification is met at every corner, and the one
-row that fails, our own `undershoot_mismatch`, stands in `signoff/pending`. Two of its 30 samples
-at ss_hot dip 100.5 and 108.1 mV, and four attempts to bring them under 100 mV are recorded in
-`doc/notes/undershoot.rst`. The three planted circuit faults are caught (the comparator's
-reversed pair, its limiter a tenth of its size, and the trim's two- and four-unit switches
-swapped). Supply rejection, which read 39.99 dB at ss_cold before, reads 43.3 dB there since
-the comparator's tail feeds the OTA at heavy load (`doc/notes/steering.rst`), and the ground
-current at ff_hot fell from 9.77 to 9.29 µA. `signoff/pending` also lists the aims that are
-missed. `trim_change_settle` reads 0 because a single step moves VOUT by 0.4 %, inside the 1 % band
-from the start. Each drawn cell's own configuration
-(`signoff/toula_bias.toml`, `toula_ota.toml`, `toula_pass.toml`, `toula_miller.toml`) ends SIGNOFF
-PASS with DRC and LVS clean.
+row that fails, our own `undershoot_mismatch`, stands in `signoff/pending`. One of its 30 samples
+at ss_hot dips 104.4 mV; earlier draws of the same row read 100.5 and 108.1 mV, and four attempts
+to bring them under 100 mV are recorded in `doc/notes/undershoot.rst`. The four planted circuit
+faults are caught (the comparator's reversed pair, its limiter a tenth of its size, the trim's two-
+and four-unit switches swapped, and 0.2 pF left on the load detector's HEAVY node, which makes a
+step soon after a release dip 8 to 13 mV more than a settled one). `signoff/pending` also lists the
+aims that are missed. `trim_change_settle` reads 0 because a single step moves VOUT by 0.4 %,
+inside the 1 % band from the start. Each drawn cell's own configuration (`signoff/toula_bias.toml`,
+`toula_ota.toml`, `toula_pass.toml`, `toula_miller.toml`) ends SIGNOFF PASS with DRC and LVS clean.
+
+### Load detector
+
+The detector's repair (`doc/notes/detector_repair.rst`, design review R26 to R34 and D1 to D3) made
+it a current comparator with hysteresis and kept the comparator armed at every load:
+
+| Figure, CI run | tt | ss_cold | ss_hot | ff_hot | ss_hot_low_rc |
+|---|---|---|---|---|---|
+| Turn-over up, slow ramp (`steering`) | 387 µA | 222 µA | 281 µA | 692 µA | 355 µA |
+| Turn-over up and down, 20 µA/µs ramps (`stability_band`) | 396, 163 µA | 232, 72 µA | 290, 115 µA | 701, 346 µA | 364, 159 µA |
+| Settled step from 10 µA | 80.0 mV | 79.6 mV | 93.9 mV | 79.9 mV | 85.9 mV |
+| Step 2, 5, 10 µs after a release, worst | 78.4 mV | 75.7 mV | 89.7 mV | 79.3 mV | 85.5 mV |
+| Supply fall in 1 µs, 10 µA and 2 mA | 67.7, 59.8 mV | 69.4, 66.2 mV | 79.0, 62.8 mV | 66.1, 54.0 mV | 67.3, 50.1 mV |
+| Supply rise in 1 µs, 10 µA and 2 mA (printed) | 237, 174 mV | 264, 218 mV | 247, 192 mV | 207, 134 mV | 209, 136 mV |
+| Loop margin in the band, lowest in the light and in the heavy state | 95.8°, 90.9° | 97.8°, 92.6° | 96.0°, 90.6° | 94.2°, 89.3° | 95.3°, 89.8° |
+
+Before the repair the step 5 µs after a release dipped 117.9 mV at ss_cold, and the 1 µs supply
+fall at 2 mA 192.9 mV at tt and 241.3 mV at ss_cold (`signoff sim` on the landed design,
+2026-12-26). A repeated step now dips less than a settled one, because VOUT is still above its
+level from the release's overshoot when it starts. The rise after a 1 µs supply step has no row;
+with 10 µs edges it is 20 to 54 mV.
 
 ### Output trim
 
@@ -170,20 +199,20 @@ total is the supply current less the load's, as in `quiescent`.
 | VBN branch | 0.26 µA | 0.26 µA | 0.26 µA |
 | OTA tail, fixed part | 0.23 µA | 0.22 µA | 0.22 µA |
 | OTA tail, copy of ISENSE | 0.36 µA | 1.62 µA | 1.61 µA |
-| OTA tail, steered from the comparator | 0 | 0 | 1.72 µA |
+| OTA tail, steered from the comparator | 0 | 0 | 1.27 µA |
 | Replica current into ISENSE | 0.22 µA | 1.00 µA | 1.00 µA (clamped) |
 | Clamp reference | 0.12 µA | 0.12 µA | 0.12 µA |
-| Dip comparator, tail and bleed | 0.46 µA | 1.97 µA | 0.14 µA |
-| Load detector and its inverter | 0.005 µA | 0.006 µA | 0.044 µA |
-| Divider and the rest | 0.98 µA | 0.98 µA | 0.97 µA |
-| Total | 3.12 µA | 6.67 µA | 6.59 µA |
+| Dip comparator, tail and bleed | 0.46 µA | 1.97 µA | 0.72 µA |
+| Load detector, its inverter and the hand-over's sinks | 0.009 µA | 0.010 µA | 0.050 µA |
+| Divider and the rest | 0.98 µA | 0.97 µA | 0.97 µA |
+| Total | 3.13 µA | 6.68 µA | 6.72 µA |
 
 The ISENSE clamp holds the replica near 1 µA from about 5 µA of load, so the OTA's copy (28
 fingers against the diode's 16) and the comparator's tail (34 fingers) stop growing there. Above
-the detector's turn-over, 328 µA at tt and 193 to 585 µA over the locked corners in the CI run,
-30 of the comparator's fingers feed the OTA's tail and 2 carry nothing, so the OTA's tail grows
-from 1.85 to 3.55 µA with no more ground current.
-The pull-down itself carries under 0.3 nA at rest in these runs.
+the detector's turn-over, 387 µA at tt and 222 to 692 µA over the locked corners in the CI run,
+22 of the comparator's fingers feed the OTA's tail and 12 stay, so the OTA's tail grows from 1.85
+to 3.1 µA with no more ground current. The pull-down itself carries under 0.3 nA at rest in these
+runs.
 
 ### Load transient
 
@@ -194,19 +223,20 @@ of the design review) cost a few millivolts back. `doc/notes/undershoot.rst`,
 `doc/notes/comparator_rest.rst` and `doc/notes/replica_tail_loop.rst` keep the attempts.
 
 The comparator only pulls GATE down, so the step back from 2 mA to 10 µA is left to the small-signal
-loop, and VOUT overshoots by 138 mV at tt (`load_step`, printed with no row). With 1 µs edges at
-tt it dips 140 mV and overshoots 215 mV (`load_step_fast`, printed). A step from no load to 10 µA
-and back with 1 µs edges dips 69 mV and overshoots 72 mV at tt (`load_step_light`, printed). These
-three are single `signoff sim` runs at tt on the extracted core, made on 2026-12-26 with the trim
-at code 4. A step from 0.3 mA to 2 mA dips 17 to 25 mV over
-the corners; 0.3 mA is near the turn-over at tt and under it at ff_hot, so the same row also steps
-from 1 mA, above it at every corner and sample, which dips 5.8 to 8.9 mV (row
-`undershoot_from_heavy`, figures of the CI run named under Results).
+loop, and VOUT overshoots by 146 mV at tt (`load_step`, printed with no row, 144 to 171 mV over the
+corners in the CI run). With 1 µs edges at tt it dips 139 mV and overshoots 224 mV
+(`load_step_fast`, printed). A step from no load to 10 µA and back with 1 µs edges dips 69 mV and
+overshoots 72 mV at tt (`load_step_light`, printed). These two are single `signoff sim` runs at tt
+on the extracted core, made on 2026-12-26 with the trim at code 4. A step from 0.3 mA to 2 mA dips
+17 to 24 mV over the corners, and one from 1 mA, above the turn-over at every corner and sample,
+6.1 to 9.8 mV (row `undershoot_from_heavy`, figures of the CI run named under Results).
 
-With 30 mismatch samples at ss_hot the undershoot spans 87.4 to 108.1 mV in the CI run, and two
-samples exceed 100 mV (row `undershoot_mismatch`, pending). The design before the steering read
-90.7 to 100.2 mV on its own draws (`runs/load_step_mismatch.md`), and 101.2 mV at worst on a
-second set of seeds, so that row would not have held there either (`doc/notes/undershoot.rst`).
+With 30 mismatch samples at ss_hot the undershoot spans 86.7 to 104.4 mV in the CI run, and one
+sample exceeds 100 mV (row `undershoot_mismatch`, pending). Adding the detector's devices gave the
+cells netlisted after the comparator other mismatch draws, so these samples are not those of the
+earlier runs, which read 87.4 to 108.1 mV. The design before the steering read 90.7 to 100.2 mV on
+its own draws (`runs/load_step_mismatch.md`), and 101.2 mV at worst on a second set of seeds, so
+that row would not have held there either (`doc/notes/undershoot.rst`).
 
 ### Crossings of the ranges
 
@@ -218,18 +248,20 @@ there, the output holds, and every figure that has a row would meet it.
 
 `signoff sim signoff/toula.toml stability --corner tt --at iload=...` on the extracted core, loop
 broken between FB and INP by Middlebrook's double injection, at code 4, at the trim's ends and
-with 50 pF more at VOUT (2026-12-26, the runs of `make plots` and one at 2 µA; the figures that
-rows judge are also those of the CI run):
+with 50 pF more at VOUT. The figures are from the CI run named under Results, except those at 2 mA
+at codes 0 and 7, from single `signoff sim` runs on 2026-12-26:
 
 | Load | Phase margin | Crossover | Code 0 | Code 7 | 50 pF more |
 |---|---|---|---|---|---|
 | 0 | 58.7° | 43 kHz | 57.9° | 59.4° | 46.7° |
 | 2 µA | 58.3° | 117 kHz | | | 49.1° |
 | 10 µA | 72.6° | 197 kHz | 72.0° | 73.1° | 62.7° |
-| 2 mA | 91.8° | 413 kHz | 91.5° | 92.0° | 91.4° |
+| 2 mA | 92.6° | 353 kHz | 92.3° | 92.8° | 92.3° |
 
-The crossover at 2 mA went from 253 to 413 kHz when the comparator's tail began to feed the OTA
-there, and supply rejection at 1 kHz rose with it.
+The crossover at 2 mA is 353 kHz, against 253 kHz before the comparator's tail began to feed the
+OTA there; the repair of the load detector moves 22 fingers instead of 30, which took it from
+413 kHz and cost 0.7 dB of supply rejection at ss_cold (43.3 to 42.6 dB). In the detector's band
+the loop reads 89° to 98° in either state (Load detector, above).
 
 ### Gain from r_o
 
@@ -285,11 +317,11 @@ Figures from the `model` bench in the CI run named under Results, on the extract
 
 | Corner | Transistors | Model | Error | Trim error |
 |---|---|---|---|---|
-| tt | 80.21 mV | 76.52 mV | 4.60 % | 0.08 mV |
-| ss_cold | 79.70 mV | 75.39 mV | 5.40 % | 1.51 mV |
-| ss_hot | 94.07 mV | 93.93 mV | 0.15 % | 0.85 mV |
-| ff_hot | 80.06 mV | 76.58 mV | 4.35 % | 0.53 mV |
-| ss_hot_low_rc | 86.11 mV | 84.26 mV | 2.15 % | 0.81 mV |
+| tt | 80.03 mV | 76.33 mV | 4.61 % | 0.08 mV |
+| ss_cold | 79.56 mV | 75.27 mV | 5.40 % | 0.24 mV |
+| ss_hot | 93.93 mV | 93.78 mV | 0.16 % | 0.85 mV |
+| ff_hot | 79.93 mV | 76.46 mV | 4.34 % | 0.53 mV |
+| ss_hot_low_rc | 85.94 mV | 84.06 mV | 2.19 % | 0.81 mV |
 
 The bench takes one to two minutes a corner.
 

@@ -6,7 +6,7 @@ and then runs the same die with that code at the corner's own temperature and su
 10 µA, 100 µA, 1 mA and 2 mA. The error after trim is the worst of |VOUT - 1.2 V| there.
 The figures come from the transistors, with the four drawn cells extracted.
 
-The run began on 2026-12-26 02:13 UTC, took 128 s and exited with status 0.
+The run began on 2026-12-26 09:11 UTC, took 112 s and exited with status 0.
 `make trim_record` ran it and then `tools/trim_record.py`, which wrote this page.
 
 ```
@@ -19,14 +19,14 @@ tt, 27 °C, 1.8 V. 30 dies, 30 with figures.
 
 | Figure | Value |
 |---|---|
-| VOUT read at code 4 | 1.1919 V to 1.2158 V |
-| Error after trim, worst | 5.63 mV (die 20) |
-| Error after trim, mean | 4.15 mV |
+| VOUT read at code 4 | 1.1904 V to 1.2077 V |
+| Error after trim, worst | 5.54 mV (die 26) |
+| Error after trim, mean | 3.79 mV |
 | Dies clipped at code 0 or 7 | 0 |
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Dies | 0 | 1 | 1 | 9 | 9 | 8 | 2 | 0 |
+| Dies | 0 | 0 | 2 | 3 | 20 | 4 | 1 | 0 |
 
 ## ss_cold
 
@@ -34,14 +34,14 @@ ss, -20 °C, 1.62 V, high R and C. 30 dies, 30 with figures.
 
 | Figure | Value |
 |---|---|
-| VOUT read at code 4 | 1.1926 V to 1.2165 V |
-| Error after trim, worst | 5.58 mV (die 14) |
-| Error after trim, mean | 4.17 mV |
+| VOUT read at code 4 | 1.1911 V to 1.2084 V |
+| Error after trim, worst | 5.92 mV (die 5) |
+| Error after trim, mean | 3.90 mV |
 | Dies clipped at code 0 or 7 | 0 |
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Dies | 0 | 1 | 1 | 11 | 11 | 4 | 2 | 0 |
+| Dies | 0 | 0 | 2 | 6 | 18 | 3 | 1 | 0 |
 
 ## ss_hot
 
@@ -49,14 +49,14 @@ ss, 85 °C, 1.62 V, high R and C. 30 dies, 30 with figures.
 
 | Figure | Value |
 |---|---|
-| VOUT read at code 4 | 1.1926 V to 1.2165 V |
-| Error after trim, worst | 6.71 mV (die 30) |
-| Error after trim, mean | 4.50 mV |
+| VOUT read at code 4 | 1.1911 V to 1.2084 V |
+| Error after trim, worst | 5.71 mV (die 19) |
+| Error after trim, mean | 4.39 mV |
 | Dies clipped at code 0 or 7 | 0 |
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Dies | 0 | 1 | 1 | 11 | 11 | 4 | 2 | 0 |
+| Dies | 0 | 0 | 2 | 6 | 18 | 3 | 1 | 0 |
 
 ## ff_hot
 
@@ -64,14 +64,14 @@ ff, 85 °C, 1.98 V, low R and C. 30 dies, 30 with figures.
 
 | Figure | Value |
 |---|---|
-| VOUT read at code 4 | 1.1913 V to 1.2152 V |
-| Error after trim, worst | 7.05 mV (die 23) |
-| Error after trim, mean | 4.91 mV |
+| VOUT read at code 4 | 1.1899 V to 1.2071 V |
+| Error after trim, worst | 6.31 mV (die 28) |
+| Error after trim, mean | 4.26 mV |
 | Dies clipped at code 0 or 7 | 0 |
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Dies | 0 | 1 | 1 | 5 | 13 | 7 | 3 | 0 |
+| Dies | 0 | 0 | 0 | 5 | 19 | 5 | 1 | 0 |
 
 ## Failures
 
