@@ -413,7 +413,9 @@ the clean-clone CI run named in the README.
        rails, so the loop is the plain loop in either. ``stability_band`` measures the turn-over
        in the same run, holds the load at 0.7 and 0.85 times it from both sides and at 1.25 times
        it from below for 260 us, checks that the detector is still, and measures the loop at an
-       operating point that must match the held state and VOUT. The margin reads 89.3 to 98.0 degrees in the CI run.
+       operating point that must match the held state and VOUT. The margin reads 89.3 to 98.0 degrees
+       in the CI run. The plain ``stability`` bench at 450 uA at ff_hot, which gave no figure before,
+       reads 93.7 degrees there, and 89.3 degrees at 500 and 530 uA (single runs on 2026-12-26).
      - rows ``phase_margin_band`` and ``phase_margin_band_high``
    * - R29
      - Step from no load. 0 to 2 mA in 5 us dips 211 to 244 mV, outside the specified range, and
@@ -457,8 +459,9 @@ the clean-clone CI run named in the README.
    * - R34
      - Power-up overshoot at the fast corner: 229 mV into 10 uA at ff_hot, none elsewhere.
      - medium
-     - Not mended; the repair does not raise it (229.9 mV in the CI run). It is printed at every
-       corner and load, and an aim of 100 mV stands in the pending list.
+     - Not mended. The CI run reads 229.9 mV against 229.0 mV on the landed design with the same
+       deck, so the repair adds 0.9 mV. It is printed at every corner and
+       load, and an aim of 100 mV stands in the pending list.
      - ``power_up`` overshoot printed; pending ``power_up_overshoot_aim``
    * - D1
      - Pull-down at rest at 2 mA at ff_hot with mismatch. With 10 fixed fingers the comparator's

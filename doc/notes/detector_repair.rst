@@ -2,14 +2,25 @@ Load detector repair
 ====================
 
 The steered design gave the comparator's tail to the OTA above the detector's turn-over and
-opened the pull-down's source there. Two cases broke it, and the new benches reproduced both on the
-landed design before any change (``signoff sim`` at one corner, extracted core, 2026-12-26):
+opened the pull-down's source there. Two cases broke it, and the new benches showed both on the
+landed design (commit ccd7e97, extracted core, ``signoff sim`` on 2026-12-26). The runs at ss_cold
+of ``load_step_repeat`` and at tt and ss_cold of ``line_step`` at 2 mA were made before the circuit
+changed; the rest ran afterwards on a copy of that commit with the new benches added.
 
-- ``load_step_repeat`` at ss_cold: the step 5 us after a release from 2 mA dipped 117.9 mV, against
-  79.7 mV from a settled 10 uA load. HEAVY still read high, since only its 45 nA sink discharged
-  0.2 pF.
-- ``line_step`` at 2 mA: a supply fall from 1.98 V to 1.62 V in 1 us dipped 192.9 mV at tt and
-  241.3 mV at ss_cold, with the pull-down's source open.
+=====================================================  =====  =======  ======  ======  =============
+Figure on the landed design                            tt     ss_cold  ss_hot  ff_hot  ss_hot_low_rc
+=====================================================  =====  =======  ======  ======  =============
+Step 2, 5 or 10 us after a release, worst (mV)         109.1  117.9    140.7   79.8    107.5
+Same, less the settled step of the same run (mV)       28.9   38.2     46.7    -0.3    21.4
+Supply fall 1.98 to 1.62 V in 1 us at 2 mA (mV)        192.9  241.3    206.2   144.8   148.5
+Same at 10 uA (mV)                                     67.7   69.4     79.0    66.1    67.3
+=====================================================  =====  =======  ======  ======  =============
+
+At ss_cold HEAVY, discharged by its 45 nA sink alone, still read high 5 us after the release. The
+plain ``stability`` bench at 450 uA at ff_hot gave no figure (180 degrees at DC, design review R28).
+``stability_band`` gave 89 to 93 degrees on that design, but it measured nothing in a band: its
+20 uA/us ramp read the old detector's slow LIGHT late (534 to 871 uA against 193 to 585 uA on the
+slow ramp of ``steering``), so every point it held lay above the true turn-over.
 
 The runs below were made on copies of the comparator's netlist on the same day, each with
 ``signoff sim`` at the corners named, extracted core.

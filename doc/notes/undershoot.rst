@@ -89,6 +89,27 @@ extracted core, made on 2026-12-26.
    over 100 mV, while the comparator's trip fell to 6.1 mV at ff_hot and 8.3 mV at tt
    (``boost_trip``), close to its 5 mV row. It was not kept.
 
-The row stays in ``signoff/pending`` with its best figure, 108.1 mV on the design as built. A
+5. After the load detector's repair the same row read 86.7 to 104.4 mV on new draws (the corner
+   93.9 mV). Two levers not tried before, on copies of the repaired netlists, each
+   ``load_step`` at ss_hot with 30 samples (seeds 1 to 30 unless named):
+
+   ==========================================  ==========  ================
+   Change                                      Corner      Largest of 30
+   ==========================================  ==========  ================
+   none, as built                              93.9 mV     104.4 mV
+   limiter MLIM twice as wide (320 um)         92.5 mV     103.0 mV
+   Cff 6 pF (three units)                      90.2 mV     99.7 mV
+   Cff 8 pF (four units)                       91.7 mV     102.3 mV
+   Cff 6 pF and MLIM twice as wide             88.7 mV     98.2 mV; 101.0 mV on ``--seed 1``
+   ==========================================  ==========  ================
+
+   The last meets the row on the draws that CI uses but not on a second set, and a whole
+   ``signoff run`` of that copy lost rows that pass today: 43.1 degrees at 2 uA with 50 pF more at
+   VOUT at ff_hot (row ``phase_margin_extra_cap``), and 50.7 degrees at 2 uA against 57.1
+   (``phase_margin_light``). A larger Cff puts its zero near 44 kHz, by the no-load crossover, and
+   lifts the loop's gain above it where the light-load output pole is lowest. Not kept.
+
+The row stays in ``signoff/pending`` with its best figure on the design as built, 104.4 mV. A
 smaller threshold trades the tail of the mismatch spread against the trip and rest rows at
-ff_hot, and none of the ratios tried takes every sample under 100 mV with those rows kept.
+ff_hot, a larger Cff against the light-load margin, and none of the changes tried takes every
+sample under 100 mV with those rows kept.

@@ -130,7 +130,7 @@ fixed-seed samples at each corner named.
 
 The run ends SIGNOFF OPEN: every row of the specification is met at every corner, and the one
 row that fails, our own `undershoot_mismatch`, stands in `signoff/pending`. One of its 30 samples
-at ss_hot dips 104.4 mV; earlier draws of the same row read 100.5 and 108.1 mV, and four attempts
+at ss_hot dips 104.4 mV; earlier draws of the same row read 100.5 and 108.1 mV, and five attempts
 to bring them under 100 mV are recorded in `doc/notes/undershoot.rst`. The four planted circuit
 faults are caught (the comparator's reversed pair, its limiter a tenth of its size, the trim's two-
 and four-unit switches swapped, and 0.2 pF left on the load detector's HEAVY node, which makes a

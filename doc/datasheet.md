@@ -91,18 +91,15 @@ core" below).
 The step from 1 mA starts above the load detector's turn-over at every corner and in every
 mismatch sample.
 
-Other figures with no row. The power-up overshoot and the supply rise are from the CI run; the
-others are single `signoff sim` runs on the extracted core on 2026-12-26, at tt unless named.
+Other figures with no row, from single `signoff sim` runs on the extracted core on 2026-12-26, at
+tt unless named.
 
 | Parameter | Condition | Value |
 |---|---|---|
-| Overshoot after a falling step | 2 mA to 10 µA, 5 µs edge | 146 mV (144 to 171 mV over the corners, CI run) |
 | Undershoot and overshoot | 10 µA to 2 mA and back, 1 µs edges | 139 mV and 224 mV |
 | Undershoot and overshoot | 0 to 10 µA and back, 1 µs edges | 69 mV and 72 mV |
 | Undershoot from below the specified load | 5 µA, 2 µA and 0 to 2 mA, 5 µs edge, ss_hot | 113, 146 and 243 mV |
 | Undershoot from no load | 0 to 2 mA, 5 µs edge, tt, ss_cold, ff_hot | 217, 215 and 210 mV |
-| Overshoot at power-up | 10 µs ramp, 10 µA and 2 mA | 230 mV at ff_hot and 10 µA; none at the other corners and loads |
-| Rise on a supply rise | 1.62 V to 1.98 V in 1 µs, 10 µA and 2 mA | 134 to 264 mV over the corners; 20 to 54 mV with a 10 µs edge |
 | Supply rejection | 100 kHz, 2 mA | 10.3 dB (`make plots`) |
 
 With 30 mismatch samples at ss_hot the undershoot spans 86.7 mV to 104.4 mV in the CI run, so one
@@ -144,10 +141,26 @@ starts further down its weak-inversion curve: at ss_hot a step to 2 mA in 5 µs 
 corners (single runs on 2026-12-26). A domain that can sit at no load and then draw 2 mA at once
 should keep a few microamps of standing load or slow its edge.
 
-**Supply steps.** A fall of VIN from 1.98 V to 1.62 V in 1 µs dips VOUT by at most 79 mV, at 10 µA
-or 2 mA at every corner, because the armed comparator catches it. A rise by the same amount in
-1 µs lifts VOUT by up to 264 mV for a few microseconds (ss_cold, 10 µA); with 10 µs edges the rise
-is at most 54 mV. The specification sets no limit on the rise.
+**Supply steps.** VIN from 1.98 V to 1.62 V and back at a steady load (`line_step`, CI run), with
+the armed comparator catching the fall. The rise has no row.
+
+| Edge and load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Fall in 1 µs, 10 µA: dip | 67.7 mV | 69.4 mV | 79.0 mV | 66.1 mV |
+| Fall in 1 µs, 2 mA: dip | 59.8 mV | 66.2 mV | 62.8 mV | 54.0 mV |
+| Rise in 1 µs, 10 µA: rise | 237 mV | 264 mV | 247 mV | 207 mV |
+| Rise in 1 µs, 2 mA: rise | 174 mV | 218 mV | 192 mV | 134 mV |
+| Fall in 10 µs, 10 µA and 2 mA: dip | 28.6, 19.6 mV | 27.9, 21.0 mV | 33.0, 23.5 mV | 27.5, 18.3 mV |
+| Rise in 10 µs, 10 µA and 2 mA: rise | 41.2, 25.8 mV | 53.6, 33.3 mV | 48.2, 30.3 mV | 31.7, 19.7 mV |
+
+**Falling load and power-up.** The comparator only pulls the gate down, so a release and a
+power-up overshoot (CI run, `load_step` and `power_up`):
+
+| Case | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 2 mA to 10 µA in 5 µs: overshoot | 146 mV | 144 mV | 171 mV | 154 mV |
+| 10 µs supply ramp into 10 µA (resistor): overshoot | none | none | none | 230 mV |
+| 10 µs supply ramp into 2 mA (resistor): overshoot | none | none | none | none |
 
 **Noise, temperature and supply.** At tt and code 4, from `make plots` on 2026-12-26 after the detector's repair (`noise`,
 `vout_temperature` and `line_regulation` benches, extracted core, VREF ideal in the last two):
@@ -182,6 +195,20 @@ cannot. To stay off them, as the benches do:
   in one of its states (LIGHT at a rail, KEEP and ARM_OTA at theirs). A run that fails these checks
   is in one of the model's false states, and a small change to the run (time step, shunts, the
   start from the zero state) usually takes it through.
+
+`power_up_load` shows the first point. It ramps the supply in 10 µs into a 10 µA current source,
+with `rshunt`, and prints VOUT (single runs on 2026-12-26):
+
+| Load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Started 10 µs after the supply: VOUT at 200 µs | 1.2030 V | 1.2023 V | 1.2046 V | 1.2036 V |
+| Present from t = 0: lowest VOUT during the ramp | -7.46 V | -7.86 V | -7.82 V | -6.96 V |
+| Present from t = 0: VOUT at 200 µs | 1.2030 V | 1.2023 V | 1.2046 V | 1.2036 V |
+
+This design came back from the false start at every corner, within 0.7 % 50 µs after the ramp at
+ss_cold. The design before the load detector's repair (commit ccd7e97, the same deck) did not: at
+ss_hot the run ended with VOUT at VIN (1.62 V) and FB at 0.17 V, a false state of the divider that
+silicon cannot reach.
 
 ## Output trim
 
@@ -317,7 +344,7 @@ All at tt on the extracted core with the trim at code 4, made by `tools/datashee
 ## Not met and not characterised
 
 - With 30 mismatch samples at ss_hot, one sample dips 104.4 mV on the 10 µA to 2 mA step, against
-  100 mV; the corner itself dips 93.9 mV. Four attempts are in `doc/notes/undershoot.rst`.
+  100 mV; the corner itself dips 93.9 mV. Five attempts are in `doc/notes/undershoot.rst`.
 - The stretch quiescent current of 3 µA is missed (3.09 µA at tt, `doc/notes/quiescent_stretch.rst`).
 - The aims that are missed stand in `signoff/pending`: undershoot of 70 mV (80 to 94 mV), supply
   rejection of 46 dB at the slow corners (42.6 and 44.0 dB), OTA gain of 46 dB (39 to 41 dB), a
