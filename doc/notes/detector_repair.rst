@@ -54,8 +54,8 @@ Steps in VOUT when the fingers move
 With a clean snap, ``boost_band`` read 2.0 to 8.0 mV of ramp ripple over the five corners against
 its 1 mV row. Probing the ff_hot run showed two steps at the moment LIGHT fell:
 
-- The comparator's tail node rose by about 50 mV when it lost its fingers, Z followed it, and the
-  pull-down's leakage tripled, which moved VOUT by 1.1 mV at once.
+- The comparator's tail node rose by about 50 mV when it lost its fingers, Z followed it (0.227 to
+  0.271 V), and the extra leakage of the pull-down moved VOUT by 1.1 mV at once.
 - The OTA's tail grew by about 1.3 uA within tens of nanoseconds, and the mirror pole let that
   common-mode step through to GATE: VOUT jumped 8 mV and settled 2 mV higher a microsecond later.
 
@@ -108,11 +108,13 @@ Such runs are repeated with ``SPICE_USERINIT_DIR`` pointing at the ``spice`` fol
 run before their figures are used.
 
 ``stability_band`` needs the operating point of a state that the transient reached, light or
-heavy, at a load where both exist. Newton's method started from the held node levels found the
-light state but not the heavy one, which the transient search (a power-up at the held load) does
-reach; the deck tries both and keeps the one that matches the held state and VOUT within 2 mV.
-That search reads every time-dependent source at time zero, so its ramps start at their final
-values there.
+heavy, at a load where both exist. Newton's method from the held node levels alone never found the
+heavy state, and at 0.85 times the turn-over at ss_cold it lost the light one too, since HEAVY
+rests there at 0.47 V, close to the inverter's trip. The deck now sweeps the DC load to the point
+from the side the transient came from, so that each Newton start is the point before, and falls
+back on the transient search (a power-up at the held load), which reaches the heavy state. It
+keeps the point that matches the held state and VOUT within 2 mV. The transient search reads every
+time-dependent source at time zero, so the deck's ramps start at their final values there.
 
 False states of the divider in the first sign-off runs
 ------------------------------------------------------
