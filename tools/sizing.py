@@ -30,24 +30,24 @@ PLAN = {
     ("toula_ota", "XM7"): 1.0e-6,
     ("toula_ota", "XM8"): 1.0e-6,
     **{("toula_ota", name): 0.06e-6 for name in ("XM9", "XM10", "XM11", "XM12", "XM13")},
-    # dip comparator at rest: 1.98 uA tail in three groups, the FB side carries the mirror's
-    # share plus the bleed; below the detector's load the switches into the comparator are on
-    ("toula_boost", "XMTF"): 0.12e-6,
-    ("toula_boost", "XMTS"): 1.75e-6,
-    ("toula_boost", "XMTD"): 0.12e-6,
-    **{("toula_boost", name): SWITCH for name in ("XMSC", "XMSD", "XMPS")},
+    # dip comparator at rest at 10 uA: 1.98 uA tail in two groups, 12 fixed fingers and 22 steered
+    # into the comparator below the detector's turn-over; the FB side carries the mirror's share
+    # plus the bleed
+    ("toula_boost", "XMTF"): 0.70e-6,
+    ("toula_boost", "XMTS"): 1.28e-6,
+    ("toula_boost", "XMSC"): SWITCH,
     ("toula_boost", "XMSO"): 0.0,
     **{("toula_boost", f"XMA{unit}"): 1.0e-6 / 3 for unit in range(1, 4)},
     **{("toula_boost", f"XMB{unit}"): 0.98e-6 / 2 for unit in range(1, 3)},
     **{("toula_boost", name): 0.98e-6 for name in ("XMP1", "XMP2")},
     ("toula_boost", "XMBL"): 26e-9,
     **{("toula_boost", name): 0.0 for name in ("XMZ", "XMPD", "XMLIM")},
-    # load detector at 10 uA: the replica carries a few nA, the inverter's sink its 5 nA
-    ("toula_boost", "XMRD"): 2e-9,
-    ("toula_boost", "XMRS"): SWITCH,
-    ("toula_boost", "XMIP"): SWITCH,
-    ("toula_boost", "XMIN"): 5e-9,
-    ("toula_boost", "XMCD"): 0.0,
+    # load detector light at 10 uA: the replica carries under a nanoamp into the sinks, which sit
+    # in triode; KEEP's follower and sink and the charge reference carry about 5 nA each
+    ("toula_boost", "XMRD"): 0.5e-9,
+    **{("toula_boost", name): SWITCH for name in ("XMRS", "XMRH", "XMHS", "XMIP", "XMJN")},
+    **{("toula_boost", name): 5e-9 for name in ("XMKF", "XMKS", "XMBN", "XMBP")},
+    **{("toula_boost", name): 0.0 for name in ("XMIN", "XMJC", "XMJP", "XMCK", "XMCA")},
     # pass: 11 uA (load and divider) over seven units; the replica unit runs at a higher VSD
     **{("toula_pass", f"XM{unit}"): 11e-6 / 7 for unit in range(1, 8)},
     ("toula_pass", "XM8"): 1.0e-6,
