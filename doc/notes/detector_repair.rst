@@ -134,3 +134,10 @@ in every transient deck of the whole regulator, and the start from the zero stat
 alone, where it read the same figures as before at every corner and load. Every bench refuses a
 run whose output is out of band, so a false state costs a figure and never passes as one; a change
 to the circuit or the decks can move these states to other samples again.
+
+Sizing report without a plan for the new devices
+------------------------------------------------
+
+The first clean-clone CI of the repair stopped in ``make sizing`` after 12 s: ``tools/sizing.py``
+refuses a device that has no planned current, and the detector's new devices had none. Fix: the
+plan lists them at 10 uA, where the detector reads light.
