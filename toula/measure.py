@@ -46,24 +46,8 @@ def plateau(time, value, start, stop, name="plateau"):
     return float(np.mean(part))
 
 
-def undershoot(time, vout, edge_start, edge_stop, window_stop, reference=None, reference_window=1e-6):
-    """Largest drop of VOUT below its level before the load edge, from the edge's start to window_stop.
-
-    The level before the edge is the mean over reference_window ahead of edge_start unless given.
-    """
-    time, vout = _trace(time, vout, "vout")
-    if not edge_start < edge_stop < window_stop:
-        raise MeasureError(f"edge {edge_start:g} to {edge_stop:g} s and window end {window_stop:g} s are out of order")
-    if reference is None:
-        reference = plateau(time, vout, edge_start - reference_window, edge_start, "level before the edge")
-    check_regulated(reference, "VOUT before the load edge")
-    _, after = _window(time, vout, edge_start, window_stop, "after the edge")
-    check_regulated(after[-1], "VOUT at the end of the window")
-    return float(reference - after.min())
-
-
-def rise(time, vout, edge_start, edge_stop, window_stop, reference=None, reference_window=1e-6):
-    """Largest rise of VOUT above its level before an edge, from the edge's start to window_stop.
+def _after_edge(time, vout, edge_start, edge_stop, window_stop, reference, reference_window):
+    """VOUT's level before an edge and its samples from the edge's start to window_stop, both checked to be regulated.
 
     The level before the edge is the mean over reference_window ahead of edge_start unless given.
     """
@@ -75,6 +59,18 @@ def rise(time, vout, edge_start, edge_stop, window_stop, reference=None, referen
     check_regulated(reference, "VOUT before the edge")
     _, after = _window(time, vout, edge_start, window_stop, "after the edge")
     check_regulated(after[-1], "VOUT at the end of the window")
+    return reference, after
+
+
+def undershoot(time, vout, edge_start, edge_stop, window_stop, reference=None, reference_window=1e-6):
+    """Largest drop of VOUT below its level before the load edge, from the edge's start to window_stop."""
+    reference, after = _after_edge(time, vout, edge_start, edge_stop, window_stop, reference, reference_window)
+    return float(reference - after.min())
+
+
+def rise(time, vout, edge_start, edge_stop, window_stop, reference=None, reference_window=1e-6):
+    """Largest rise of VOUT above its level before an edge, from the edge's start to window_stop."""
+    reference, after = _after_edge(time, vout, edge_start, edge_stop, window_stop, reference, reference_window)
     return float(after.max() - reference)
 
 
