@@ -59,10 +59,11 @@ VSS, TRIM0, TRIM1 and TRIM2.
 The datasheet for a designer who places TOULA is `doc/datasheet.md`.
 
 The figures below come from `signoff run signoff/toula.toml` as `make test` ran it in CI on a clean
-clone on 2026-12-26, with the output trim at code 4 (commit 7b34ef8, after the load detector's
-repair). The whole of CI took 16.4 minutes on 8 cores, `signoff/toula.toml` 15.2 of them, most of
-that in the repeated-step bench's 65 runs. It was not timed on 2 cores this time; its 113 minutes
-of CPU time put it near an hour there, against 22.5 minutes before the repair.
+clone on 2026-12-26, with the output trim at code 4 (commit 8424357, after the load detector's
+repair; the run of 7b34ef8 read the same figures). The whole of CI took 16.7 minutes on 8 cores,
+`signoff/toula.toml` 15.5 of them, most of that in the repeated-step bench's 65 runs. It was not
+timed on 2 cores this time; its 116 minutes of CPU time put it near an hour there, against
+22.5 minutes before the repair.
 The four drawn cells (bias, OTA, pass device with replica, Miller capacitor) are simulated from
 their extracted layouts, the first three with their parallel fingers merged (Layout, below); the
 dip comparator, the divider with its trim and Cff, and the output capacitor run from their
