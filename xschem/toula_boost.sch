@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 1980 500 0 0 {name=lmrdg lab=GATE}
 C {devices/lab_pin.sym} 2020 470 0 1 {name=lmrds lab=VIN}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=lmrdd lab=HEAVY}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=lmrdb lab=VIN}
-T {replica in the L 0.5 bin, whose higher threshold puts the turn-over near 390 uA at tt; 2.2 um for matching} 1960 560 0 0 0.2 0.2 {}
+T {replica in the L 0.5 bin: 2.2 um wide, so it reaches the 90 nA turn-on threshold near 390 uA of load at tt} 1960 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 700 0 0 {name=MRS
 L=2
 W=3
