@@ -179,7 +179,7 @@ and writes code = 4 + round((1.2 V - VOUT) / 4.8 mV), refusing a code outside 0 
 more than 0.2 V off. The `trim` command bench (`toula/trim_bench.py`) runs it on 30 dies at each
 corner, each die one mismatch draw of the corner's process, and then runs the same die with its
 code at the corner's temperature and supply at 10 µA, 100 µA, 1 mA and 2 mA. In the CI run the
-worst error after trim is 7.05 mV (ff_hot), and no die is clipped; `make trim_record` keeps the
+worst error after trim is 6.31 mV (ff_hot), and no die is clipped; `make trim_record` keeps the
 codes chosen and each die's figures in `runs/trim.md`. `trim_change` writes codes through 10 kΩ
 with 2 ns of skew between bits while the regulator runs at no load, 10 µA and 2 mA: single steps
 20 µs apart keep the comparator's pull-down under 28 nA, and a jump from 0 to 7 fires it (0.30 µA

@@ -159,8 +159,11 @@ power-up overshoot (CI run, `load_step` and `power_up`):
 | Case | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | 2 mA to 10 µA in 5 µs: overshoot | 146 mV | 144 mV | 171 mV | 154 mV |
-| 10 µs supply ramp into 10 µA (resistor): overshoot | none | none | none | 230 mV |
-| 10 µs supply ramp into 2 mA (resistor): overshoot | none | none | none | none |
+| 10 µs supply ramp into 10 µA (resistor), VREF rising with VIN over the same 10 µs: overshoot | none | none | none | 230 mV |
+| 10 µs supply ramp into 2 mA (resistor), VREF rising with VIN over the same 10 µs: overshoot | none | none | none | none |
+
+A reference already at 0.6 V when VIN starts gives a larger power-up overshoot than the ramped
+reference of these rows (the 230 mV at ff_hot into 10 µA).
 
 **Noise, temperature and supply.** At tt and code 4, from `make plots` on 2026-12-26 after the detector's repair (`noise`,
 `vout_temperature` and `line_regulation` benches, extracted core, VREF ideal in the last two):
@@ -350,7 +353,8 @@ All at tt on the extracted core with the trim at code 4, made by `tools/datashee
   rejection of 46 dB at the slow corners (42.6 and 44.0 dB), OTA gain of 46 dB (39 to 41 dB), a
   comparator threshold of twice its rest error (about 1.5 times at ff_hot), the model's agreement
   of 5 % (4.6 % at tt, 5.4 % at ss_cold), and a power-up overshoot of at most 100 mV (230 mV at
-  ff_hot and 10 µA).
+  ff_hot and 10 µA, with VREF rising with VIN over the same 10 µs; a reference already at 0.6 V
+  when VIN starts gives a larger overshoot).
 - The step back down from 2 mA overshoots by about 146 mV at tt, since the comparator only pulls
   the gate down, and a 1 µs rise of the supply lifts VOUT by up to 264 mV. The specification sets
   no limit on either.
